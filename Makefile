@@ -1,0 +1,75 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export TMPDIR := /tmp
+
+CELLS := odeum_bias odeum_trim odeum_ramp odeum_ota odeum_comp odeum_latch
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CONFIG := signoff/odeum_wake.toml
+
+NETLISTS := $(CELLS:%=build/%.spice)
+
+.PHONY: all netlists seq test signoff osc lock clean
+.PHONY: trim-schematic mirror-unbalance ota-dc wake-supply-ramp wake-en-fall design-review-runs
+
+all: netlists seq
+
+# ---- Leaf cells -------------------------------------------------------------------
+
+netlists: $(NETLISTS)
+
+build/%.spice: xschem/%.sch | build
+	@mkdir -p $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o build --netlist_filename $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+
+trim-schematic:
+	tclsh scripts/gen_trim.tcl xschem/odeum_trim.sch
+
+# ---- Sequencer --------------------------------------------------------------------
+
+seq: build/odeum_seq.spice
+
+build/odeum_seq.v: rtl/odeum_seq.sv scripts/synth_seq.tcl | build
+	yosys -q -c scripts/synth_seq.tcl -l build/odeum_seq.yosys.log
+
+build/odeum_seq.spice: build/odeum_seq.v scripts/seq_spice.tcl
+	tclsh scripts/seq_spice.tcl $< $@
+
+build:
+	mkdir -p build
+
+# ---- Checks -----------------------------------------------------------------------
+
+test: all
+	tclsh tests/all.tcl
+
+lock:
+	signoff lock
+
+signoff: all
+	signoff run $(CONFIG)
+
+# ---- Main job ---------------------------------------------------------------------
+
+osc: all
+	tclsh scripts/osc_typical.tcl
+
+# ---- Runs outside CI, results recorded in doc/runs ----------------------------------
+
+design-review-runs: mirror-unbalance ota-dc wake-supply-ramp wake-en-fall
+
+mirror-unbalance: all
+	tclsh scripts/record_run.tcl mirror_unbalance tt
+
+ota-dc: all
+	tclsh scripts/record_run.tcl ota_dc ss
+
+wake-supply-ramp: all
+	tclsh scripts/record_run.tcl wake_supply_ramp tt
+
+wake-en-fall: all
+	tclsh scripts/record_run.tcl wake_en_fall tt
+
+clean:
+	rm -rf build spec

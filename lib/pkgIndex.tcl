@@ -1,0 +1,1 @@
+package ifneeded odeum::figures 1.0 [list source [file join $dir figures.tcl]]
