@@ -1,23 +1,8 @@
 odeum_core in lock at middle code
 .include spice/odeum_core.spice
-
-* SUPPLY AND CONTROLS
-vsupply supply 0 {vdd}
-rsupply supply vdda 2
-ven en_src 0 pwl(0 0 100n 0 110n {vdd})
-ren en_src en_core 10k
-* Code 32: T5 high, the rest low
-vcode_hi code_hi 0 {vdd}
-rt0 t0 0 10k
-rt1 t1 0 10k
-rt2 t2 0 10k
-rt3 t3 0 10k
-rt4 t4 0 10k
-rt5 t5 code_hi 10k
-
-xcore vdda 0 en_core t0 t1 t2 t3 t4 t5 clk_raw bias_ok odeum_core
-* Sequencer clock input
-cload clk_raw 0 10f
+.include benches/include/core_at_code.spice
+.param code=32
+.param step_codes=0 t_up=1 t_down=2
 
 .control
 set num_threads=1

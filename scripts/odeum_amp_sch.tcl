@@ -82,10 +82,24 @@ proc sheet_end {cell} {
 
 # SIZES
 set comp_pair_w 2
-set comp_mirror_w 0.42
-set comp_mirror_l 0.5
+set comp_mirror_w 1
+set comp_mirror_l 0.15
+set comp_stage_w 1
+set comp_tail_units 3
+set comp_load_units 1
 set comp_pair_l 0.5
 set comp_inv_l 1
+
+set ota_b 2
+set ota_tail_units 2
+set ota_pair_w 4
+set ota_pair_l 1
+set ota_nmos_w 2
+set ota_nmos_l 2
+set ota_cas_w 2
+set ota_cas_l 2
+set ota_pmos_units 2
+set ota_ci_side 31.4
 
 # Grid helpers: column c, row r.
 proc cx {c} {return [expr {$c * 260}]}
@@ -101,17 +115,19 @@ mos pfet MEP [cx 0] [ry 0] 0.42 0.35 ENB EN VDD VDD "enable inverter"
 mos nfet MEN [cx 0] [ry 1] 0.42 0.15 ENB EN VSS VSS ""
 mos pfet MSW [cx 1] [ry 0] 1 0.35 SUPPLY ENB VDD VDD "power-down switch, L for leakage"
 
-mos pfet MT1 [cx 2] [ry 0] 2 4 TAIL PBIAS SUPPLY VDD "tail, two units"
-mos pfet MT2 [cx 3] [ry 0] 2 4 TAIL PBIAS SUPPLY VDD ""
+for {set i 1} {$i <= $comp_tail_units} {incr i} {
+    mos pfet MT$i [cx [expr {1 + $i}]] [ry -1] 2 4 TAIL PBIAS SUPPLY VDD [expr {$i == 1 ? "tail units, speed at X" : ""}]
+}
 mos pfet M1 [cx 2] [ry 1] $comp_pair_w $comp_pair_l XA INP TAIL TAIL "small pair, low ramp load"
 mos pfet M2 [cx 3] [ry 1] $comp_pair_w $comp_pair_l X INN TAIL TAIL ""
 mos nfet MN1 [cx 2] [ry 2] $comp_mirror_w $comp_mirror_l XA XA VSS VSS "small, low cap at X"
 mos nfet MN2 [cx 3] [ry 2] $comp_mirror_w $comp_mirror_l X XA VSS VSS ""
 
 mos pfet MSL [cx 4] [ry 1] 1 0.35 LOAD ENB VDD VDD "own switch, no back path from Y"
-mos pfet ML1 [cx 4] [ry 0] 2 4 Y PBIAS LOAD VDD "load, two units"
-mos pfet ML2 [cx 5] [ry 0] 2 4 Y PBIAS LOAD VDD ""
-mos nfet MN3 [cx 4] [ry 2] [expr {2 * $comp_mirror_w}] $comp_mirror_l Y X VSS VSS "2x mirror, balanced at 2 units"
+for {set i 1} {$i <= $comp_load_units} {incr i} {
+    mos pfet ML$i [cx [expr {4 + $i}]] [ry 0] 2 4 Y PBIAS LOAD VDD [expr {$i == 1 ? "load unit" : ""}]
+}
+mos nfet MN3 [cx 4] [ry 2] $comp_stage_w $comp_mirror_l Y X VSS VSS "trips near balance"
 
 mos nfet MXP [cx 1] [ry 2] 0.42 0.15 X ENB VSS VSS "off state"
 mos pfet MYP [cx 5] [ry 1] 0.42 0.35 Y EN VDD VDD ""
@@ -124,3 +140,75 @@ wire_load CW2 [cx 7] [ry 1] 1f X
 wire_load CW3 [cx 7] [ry 2] 1f Y
 wire_load CW4 [cx 8] [ry 0] 2f OUT
 sheet_end odeum_comp
+
+# LOOP AMPLIFIER
+sheet_begin odeum_ota
+set port_row 0
+foreach {kind net} {ipin INP ipin INN opin OUT iopin VDD iopin VSS ipin EN ipin BIAS_OK ipin PBIAS ipin PCAS ipin NBIAS ipin NCAS} {
+    port $kind $net -200 [expr {[incr port_row] * 40 - 300}]
+}
+
+# Enable and preset logic
+mos pfet MEP [cx 0] [ry 0] 0.42 0.35 ENB EN VDD VDD "enable inverter"
+mos nfet MEN [cx 0] [ry 1] 0.42 0.15 ENB EN VSS VSS ""
+mos pfet MOKP [cx 0] [ry 2] 0.42 0.35 OKB BIAS_OK VDD VDD ""
+mos nfet MOKN [cx 0] [ry 3] 0.42 0.15 OKB BIAS_OK VSS VSS ""
+mos pfet MPR1 [cx 0] [ry 4] 0.42 0.35 PRE1 ENB VDD VDD "PRE = EN and not BIAS_OK"
+mos pfet MPR2 [cx 0] [ry 5] 0.42 0.35 PRE BIAS_OK PRE1 VDD ""
+mos nfet MPR3 [cx 0] [ry 6] 0.42 0.15 PRE ENB VSS VSS ""
+mos nfet MPR4 [cx 0] [ry 7] 0.42 0.15 PRE BIAS_OK VSS VSS ""
+mos pfet MRN1 [cx 1] [ry 4] 0.42 0.35 RUN1 ENB VDD VDD "RUN = EN and BIAS_OK"
+mos pfet MRN2 [cx 1] [ry 5] 0.42 0.35 RUN OKB RUN1 VDD ""
+mos nfet MRN3 [cx 1] [ry 6] 0.42 0.15 RUN ENB VSS VSS ""
+mos nfet MRN4 [cx 1] [ry 7] 0.42 0.15 RUN OKB VSS VSS ""
+
+# Preset switches
+mos nfet MSI [cx 2] [ry 6] 0.42 0.15 INN RUN INNI VSS "small, static after preset"
+mos nfet MSF [cx 2] [ry 7] 0.42 0.15 OUT PRE INNI VSS "follower feedback"
+
+# Tail
+mos pfet MSW [cx 1] [ry 0] 1 0.35 SUPPLY ENB VDD VDD "power-down switch"
+for {set i 1} {$i <= $ota_tail_units} {incr i} {
+    mos pfet MT$i [cx [expr {1 + $i}]] [ry -1] 2 4 TAILC PBIAS SUPPLY VDD [expr {$i == 1 ? "tail units, I_tail sets B I_tail = 2 C_I V_R / tau" : ""}]
+    mos pfet MTC$i [cx [expr {1 + $i}]] [ry 0] 2 1 TAIL PCAS TAILC VDD [expr {$i == 1 ? "tail cascodes" : ""}]
+}
+
+# Input pair
+mos pfet M1 [cx 2] [ry 1] $ota_pair_w $ota_pair_l D1 INP TAIL TAIL "pair, V_os and Gm = B g_m1"
+mos pfet M2 [cx 3] [ry 1] $ota_pair_w $ota_pair_l D2 INNI TAIL TAIL ""
+
+# NMOS mirrors 1:B with low-voltage cascodes
+mos nfet MN1C [cx 2] [ry 2] $ota_cas_w $ota_cas_l D1 NCAS S1 VSS "cascode, pole g_mc / C_S"
+mos nfet MN1 [cx 2] [ry 3] $ota_nmos_w $ota_nmos_l S1 D1 VSS VSS "weak inversion, mirror pole"
+mos nfet MN2C [cx 3] [ry 2] $ota_cas_w $ota_cas_l D2 NCAS S2 VSS ""
+mos nfet MN2 [cx 3] [ry 3] $ota_nmos_w $ota_nmos_l S2 D2 VSS VSS ""
+for {set i 1} {$i <= $ota_b} {incr i} {
+    mos nfet MN3C$i [cx [expr {3 + $i}]] [ry 2] $ota_cas_w $ota_cas_l OUT NCAS S3 VSS [expr {$i == 1 ? "sink cascodes, out to 0.2 V" : ""}]
+    mos nfet MN3$i [cx [expr {3 + $i}]] [ry 3] $ota_nmos_w $ota_nmos_l S3 D1 VSS VSS [expr {$i == 1 ? "B copies of MN1" : ""}]
+    mos nfet MN4C$i [cx [expr {3 + $ota_b + $i}]] [ry 2] $ota_cas_w $ota_cas_l PD NCAS S4 VSS ""
+    mos nfet MN4$i [cx [expr {3 + $ota_b + $i}]] [ry 3] $ota_nmos_w $ota_nmos_l S4 D2 VSS VSS [expr {$i == 1 ? "B copies of MN2" : ""}]
+}
+
+# PMOS output mirror 1:1
+set column [expr {4 + 2 * $ota_b}]
+for {set i 1} {$i <= $ota_pmos_units} {incr i} {
+    mos pfet MP5$i [cx [expr {$column + $i}]] [ry -1] 4 8 P5 PD VDD VDD [expr {$i == 1 ? "matched, doublet g_mp / ((1+B) C_gsp)" : ""}]
+    mos pfet MP6$i [cx [expr {$column + $ota_pmos_units + $i}]] [ry -1] 4 8 P6 PD VDD VDD ""
+}
+mos pfet MP5C [cx [expr {$column + 1}]] [ry 0] 4 1 PD PCAS P5 VDD "cascodes, g_out"
+mos pfet MP6C [cx [expr {$column + 1 + $ota_pmos_units}]] [ry 0] 4 1 OUT PCAS P6 VDD ""
+
+# Power-down pulls
+mos pfet MPU [cx [expr {$column + 2}]] [ry 1] 0.42 0.35 PD EN VDD VDD "mirror gates off"
+mos nfet MPD [cx [expr {$column + 3}]] [ry 1] 0.42 0.15 OUT ENB VSS VSS "output low"
+
+# Integrating capacitor
+mim CI [cx [expr {$column + 4}]] [ry 3] $ota_ci_side $ota_ci_side OUT VSS "C_I 2 pF, tau 2 us"
+
+wire_load CW1 [cx 1] [ry 2] 1f TAIL
+wire_load CW2 [cx 1] [ry 3] 1f D1
+wire_load CW3 [cx 4] [ry 1] 1f D2
+wire_load CW4 [cx 5] [ry 1] 2f PD
+wire_load CW5 [cx 6] [ry 1] 1f INNI
+wire_load CW6 [cx 7] [ry 1] 5f OUT
+sheet_end odeum_ota

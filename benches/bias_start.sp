@@ -1,0 +1,132 @@
+odeum_bias start-up from an EN step and from a slow supply ramp
+
+* CORE LOAD ON PBIAS
+.subckt pbias_load pbias supply
+X1 load pbias supply supply sky130_fd_pr__pfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+X2 load pbias supply supply sky130_fd_pr__pfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+X3 load pbias supply supply sky130_fd_pr__pfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+X4 load pbias supply supply sky130_fd_pr__pfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+X5 load pbias supply supply sky130_fd_pr__pfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+X6 load pbias supply supply sky130_fd_pr__pfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+X7 load pbias supply supply sky130_fd_pr__pfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+X8 load pbias supply supply sky130_fd_pr__pfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+X9 load pbias supply supply sky130_fd_pr__pfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+X10 load pbias supply supply sky130_fd_pr__pfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+X11 load pbias supply supply sky130_fd_pr__pfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+X12 load pbias supply supply sky130_fd_pr__pfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+X13 load pbias supply supply sky130_fd_pr__pfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+X14 load pbias supply supply sky130_fd_pr__pfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+X15 load pbias supply supply sky130_fd_pr__pfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+X16 load pbias supply supply sky130_fd_pr__pfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+X17 load pbias supply supply sky130_fd_pr__pfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+X18 load pbias supply supply sky130_fd_pr__pfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+X19 load pbias supply supply sky130_fd_pr__pfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+X20 load pbias supply supply sky130_fd_pr__pfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+Rload load 0 250k
+.ends
+
+* UNIT CURRENT METER, DRAIN AT 0.5 V
+.subckt unit_meter pbias supply drain
+Xunit drain pbias supply supply sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+.ends
+
+* EN STEP
+Va sa 0 {vdd}
+Vcell sa cella 0
+Ven ens 0 pwl(0 0 20u 0 20.01u {vdd})
+Ren ens ena 10k
+xa cella 0 ena pbias_a pcas_a nbias_a ncas_a ok_a odeum_bias
+xla pbias_a sa pbias_load
+xma pbias_a sa ua unit_meter
+Vua ua 0 0.5
+
+* CASCODE CHECKS ON THE EN-STEP COPY
+Xpu pc_s pbias_a sa sa sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+Xpc pc_d pcas_a pc_s sa sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+Vpc pc_d 0 {vdd - 0.6}
+Xns nc_s nbias_a 0 0 sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+Xnc nc_d ncas_a nc_s 0 sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+Vnc nc_d 0 0.5
+
+* SUPPLY RAMP WITH EN HIGH
+Vb sb 0 pwl(0 0 100u {vdd})
+Venb sb enb_pin_drive 0
+Renb enb_pin_drive enb 10k
+xb sb 0 enb pbias_b pcas_b nbias_b ncas_b ok_b odeum_bias
+xlb pbias_b sb pbias_load
+xmb pbias_b sb ub unit_meter
+Vub ub 0 0.5
+
+.control
+set num_threads=1
+save v(sa) v(sb) v(ok_a) v(ok_b) v(pbias_a) v(pbias_b) v(pcas_a) v(nbias_a) v(ncas_a) v(pc_s) v(nc_s) i(vcell) i(vua) i(vub) i(vpc) i(vnc)
+tran 10n 150u 0 20n
+let ia = abs(i(vua))
+let ib = abs(i(vub))
+
+* EN STEP
+meas tran ia_final find ia at=148u
+let ia90 = 0.9 * ia_final
+meas tran ta90 when ia=ia90 cross=LAST
+meas tran tok_a when v(ok_a)=0.9 rise=LAST
+let ia110 = 1.1 * ia_final
+meas tran ta110 when ia=ia110 cross=LAST
+let settle_a_us = (max(ta90, ta110) - 20u) * 1e6
+let start_a_us = (ta90 - 20u) * 1e6
+let ok_a_us = (tok_a - 20u) * 1e6
+
+* SUPPLY RAMP
+meas tran ib_final find ib at=148u
+let ib90 = 0.9 * ib_final
+meas tran tb90 when ib=ib90 cross=LAST
+meas tran t162 when v(sb)=1.62 rise=1
+meas tran tok_b when v(ok_b)=0.9 rise=LAST
+let start_b_us = (tb90 - t162) * 1e6
+let ok_b_us = (tok_b - t162) * 1e6
+
+* CURRENTS AND LEVELS
+meas tran pd_avg avg i(vcell) from=10u to=19u
+meas tran run_avg avg i(vcell) from=120u to=148u
+meas tran okpd_max max v(ok_a) from=1u to=20u
+meas tran okramp_max max v(ok_b) from=1u to=t162
+meas tran pcas_v find v(pcas_a) at=148u
+meas tran nbias_v find v(nbias_a) at=148u
+meas tran ncas_v find v(ncas_a) at=148u
+meas tran unit_vds find v(pc_s) at=148u
+meas tran ncas_drain_v find v(nc_s) at=148u
+meas tran icas find i(vpc) at=148u
+meas tran incas find i(vnc) at=148u
+meas tran ia_ok find ia at=tok_a
+meas tran ib_ok find ib at=tok_b
+let ok_en_ratio = ia_ok / ia_final
+let ok_ramp_ratio = ib_ok / ib_final
+let start_us = max(start_a_us, start_b_us)
+let bias_ua = run_avg * 1e6
+let pd_na = pd_avg * 1e9
+let iunit_na = ia_final * 1e9
+meas tran sa_v find v(sa) at=148u
+let unit_vds_v = sa_v - unit_vds
+let cas_err_pct = (abs(icas) / ia_final - 1) * 100
+let ncas_err_pct = (abs(incas) / ia_final - 1) * 100
+echo "start_us = $&start_us"
+echo "start_en_us = $&start_a_us"
+echo "start_ramp_us = $&start_b_us"
+echo "settle_en_us = $&settle_a_us"
+echo "ok_en_us = $&ok_a_us"
+echo "ok_ramp_us = $&ok_b_us"
+echo "ok_en_ratio = $&ok_en_ratio"
+echo "ok_ramp_ratio = $&ok_ramp_ratio"
+echo "bias_ua = $&bias_ua"
+echo "pd_na = $&pd_na"
+echo "iunit_na = $&iunit_na"
+echo "ok_pd_max_v = $&okpd_max"
+echo "ok_ramp_max_v = $&okramp_max"
+echo "pcas_v = $&pcas_v"
+echo "unit_vds_v = $&unit_vds_v"
+echo "cas_err_pct = $&cas_err_pct"
+echo "nbias_v = $&nbias_v"
+echo "ncas_v = $&ncas_v"
+echo "ncas_drain_v = $&ncas_drain_v"
+echo "ncas_err_pct = $&ncas_err_pct"
+.endc
+.end

@@ -1,0 +1,14 @@
+odeum_core frequency after a four-code trim step, up and down
+.include spice/odeum_core.spice
+.include benches/include/core_at_code.spice
+.param code=32
+.param step_codes=4 t_up=30u t_down=85u
+
+.control
+set num_threads=1
+set wr_singlescale
+save v(clk_raw)
+tran 2n 140u 0 2n
+wrdata step_clk.txt v(clk_raw)
+.endc
+.end

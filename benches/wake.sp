@@ -1,0 +1,53 @@
+odeum_wake from enable to ready at middle code
+.include spice/odeum_core.spice
+.include spice/odeum_wake.spice
+.include build/odeum_seq.spice
+
+* SUPPLIES
+vsupply_a supply_a 0 {vdd}
+rsupply_a supply_a vdda 2
+vsupply_d supply_d 0 {vdd}
+rsupply_d supply_d vddd 2
+
+* CONTROLS
+ven en_src 0 pwl(0 0 1u 0 1.01u {vdd})
+ren en_src en 10k
+vt5 t5_src 0 {vdd}
+rt5 t5_src t5 10k
+rt0 t0 0 10k
+rt1 t1 0 10k
+rt2 t2 0 10k
+rt3 t3 0 10k
+rt4 t4 0 10k
+
+xmacro vdda vddd 0 en t0 t1 t2 t3 t4 t5 clk_out ready odeum_wake
+* Clock and ready loads in the microcontroller
+cclk clk_out 0 20f
+cready ready 0 10f
+
+.control
+set num_threads=1
+save v(en) v(ready) v(clk_out) v(xmacro.clk_raw) v(xmacro.bias_ok) v(xmacro.en_core) i(vsupply_a) i(vsupply_d)
+tran 2n 45u 0 2n
+
+meas tran t_en when v(en)=0.9 rise=1
+meas tran t_ready when v(ready)=0.9 rise=1
+let ready_us = (t_ready - t_en) * 1e6
+
+* First clock cycle after ready against ten settled cycles at the end
+meas tran t_first when v(clk_out)=0.9 rise=1
+meas tran t_second when v(clk_out)=0.9 rise=2
+meas tran t_start when v(clk_out)=0.9 rise=1 td=32u
+meas tran t_end when v(clk_out)=0.9 rise=11 td=32u
+let f_first = 1 / (t_second - t_first)
+let f_settled = 10 / (t_end - t_start)
+let ferr_pct = 100 * (f_first / f_settled - 1)
+
+meas tran ia avg i(vsupply_a) from=t_start to=t_end
+meas tran id avg i(vsupply_d) from=t_start to=t_end
+let idd_ua = -(ia + id) * 1e6
+let idd_analog_ua = -ia * 1e6
+let idd_seq_ua = -id * 1e6
+print ready_us ferr_pct idd_ua idd_analog_ua idd_seq_ua
+.endc
+.end
