@@ -8,10 +8,21 @@ CONFIG := signoff/odeum_wake.toml
 
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: all netlists seq test signoff osc lock clean
+.PHONY: all setup netlists seq test signoff osc lock clean
 .PHONY: trim-schematic mirror-unbalance ota-dc wake-supply-ramp wake-en-fall design-review-runs
 
 all: netlists seq
+
+# ---- Set-up -------------------------------------------------------------------------
+# The EDA tools and the PDK come with the machine; Debian gives the rest.
+
+setup:
+	@if ! command -v gnuplot > /dev/null || ! command -v tclsh > /dev/null; then \
+	  apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends \
+	    tcl tcllib gnuplot-nox > /dev/null; fi
+	@for tool in ngspice xschem yosys iverilog vvp tclsh signoff gnuplot; do \
+	  command -v $$tool > /dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@mkdir -p $(HOME)/.xschem
 
 # ---- Leaf cells -------------------------------------------------------------------
 
@@ -41,7 +52,7 @@ build:
 
 # ---- Checks -----------------------------------------------------------------------
 
-test: all
+test: setup all
 	tclsh tests/all.tcl
 
 lock:
@@ -52,7 +63,7 @@ signoff: all
 
 # ---- Main job ---------------------------------------------------------------------
 
-osc: all
+osc: setup all
 	tclsh scripts/osc_typical.tcl
 
 # ---- Runs outside CI, results recorded in doc/runs ----------------------------------

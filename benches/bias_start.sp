@@ -48,6 +48,12 @@ Xns nc_s nbias_a 0 0 sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.5
 Xnc nc_d ncas_a nc_s 0 sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 Vnc nc_d 0 0.5
 
+* LOW-VOLTAGE SINK OF THE LOOP AMPLIFIER, TWO UNITS THROUGH 2/2 OVER 2/2
+Xsk1 sk_d pbias_a sa sa sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+Xsk2 sk_d pbias_a sa sa sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+Xskc sk_d ncas_a sk_s 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+Xskb sk_s sk_d 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+
 * SUPPLY RAMP WITH EN HIGH
 Vb sb 0 pwl(0 0 100u {vdd})
 Venb sb enb_pin_drive 0
@@ -57,32 +63,56 @@ xlb pbias_b sb pbias_load
 xmb pbias_b sb ub unit_meter
 Vub ub 0 0.5
 
+* COLLAPSE WITH EN HIGH: PBIAS HELD AT VDD FROM 60 TO 62 US
+Vc sc 0 {vdd}
+Vcen sc enc_drive 0
+Rcen enc_drive enc 10k
+xc sc 0 enc pbias_c pcas_c nbias_c ncas_c ok_c odeum_bias
+xlc pbias_c sc pbias_load
+xmc pbias_c sc uc unit_meter
+Vuc uc 0 0.5
+Vkill kill 0 pwl(0 0 60u 0 60.01u 1 62u 1 62.01u 0)
+Skill sc pbias_c kill 0 kill_switch
+Skilln nbias_c 0 kill 0 kill_switch
+.model kill_switch sw vt=0.5 vh=0.1 ron=1k roff=1e12
+
 .control
 set num_threads=1
-save v(sa) v(sb) v(ok_a) v(ok_b) v(pbias_a) v(pbias_b) v(pcas_a) v(nbias_a) v(ncas_a) v(pc_s) v(nc_s) i(vcell) i(vua) i(vub) i(vpc) i(vnc)
+save v(sa) v(sb) v(ok_a) v(ok_b) v(ok_c) v(pbias_a) v(pcas_a) v(nbias_a) v(ncas_a) v(pc_s) v(nc_s) v(sk_s) i(vcell) i(vua) i(vub) i(vuc) i(vpc) i(vnc)
 tran 10n 150u 0 20n
 let ia = abs(i(vua))
 let ib = abs(i(vub))
+let ic = abs(i(vuc))
+
+* SETTLING: LAST SAMPLE OUTSIDE 10% OF THE FINAL CURRENT
+let tvec = time
+let window = tvec le 148u
 
 * EN STEP
 meas tran ia_final find ia at=148u
-let ia90 = 0.9 * ia_final
-meas tran ta90 when ia=ia90 cross=LAST
+let bad_a = (abs(ia / ia_final - 1) gt 0.1) * window
+let settle_a_us = (vecmax(tvec * bad_a) - 20u) * 1e6
 meas tran tok_a when v(ok_a)=0.9 rise=LAST
-let ia110 = 1.1 * ia_final
-meas tran ta110 when ia=ia110 cross=LAST
-let settle_a_us = (max(ta90, ta110) - 20u) * 1e6
-let start_a_us = (ta90 - 20u) * 1e6
 let ok_a_us = (tok_a - 20u) * 1e6
 
 * SUPPLY RAMP
 meas tran ib_final find ib at=148u
-let ib90 = 0.9 * ib_final
-meas tran tb90 when ib=ib90 cross=LAST
+let bad_b = (abs(ib / ib_final - 1) gt 0.1) * window
 meas tran t162 when v(sb)=1.62 rise=1
+let start_b_us = (vecmax(tvec * bad_b) - t162) * 1e6
 meas tran tok_b when v(ok_b)=0.9 rise=LAST
-let start_b_us = (tb90 - t162) * 1e6
 let ok_b_us = (tok_b - t162) * 1e6
+
+* COLLAPSE AND RESTART
+meas tran ic_final find ic at=148u
+let bad_c = (abs(ic / ic_final - 1) gt 0.1) * window
+let restart_us = (vecmax(tvec * bad_c) - 62u) * 1e6
+meas tran tokc_fall when v(ok_c)=0.9 fall=LAST
+meas tran tokc_rise when v(ok_c)=0.9 rise=LAST
+meas tran ic_dead find ic at=61.9u
+let restart_ok_us = (tokc_rise - 62u) * 1e6
+let collapse_ok_drop_us = (tokc_fall - 60u) * 1e6
+let collapse_na = ic_dead * 1e9
 
 * CURRENTS AND LEVELS
 meas tran pd_avg avg i(vcell) from=10u to=19u
@@ -93,14 +123,14 @@ meas tran pcas_v find v(pcas_a) at=148u
 meas tran nbias_v find v(nbias_a) at=148u
 meas tran ncas_v find v(ncas_a) at=148u
 meas tran unit_vds find v(pc_s) at=148u
-meas tran ncas_drain_v find v(nc_s) at=148u
+meas tran ncas_drain_v find v(sk_s) at=148u
 meas tran icas find i(vpc) at=148u
 meas tran incas find i(vnc) at=148u
 meas tran ia_ok find ia at=tok_a
 meas tran ib_ok find ib at=tok_b
 let ok_en_ratio = ia_ok / ia_final
 let ok_ramp_ratio = ib_ok / ib_final
-let start_us = max(start_a_us, start_b_us)
+let start_us = max(settle_a_us, start_b_us)
 let bias_ua = run_avg * 1e6
 let pd_na = pd_avg * 1e9
 let iunit_na = ia_final * 1e9
@@ -109,13 +139,17 @@ let unit_vds_v = sa_v - unit_vds
 let cas_err_pct = (abs(icas) / ia_final - 1) * 100
 let ncas_err_pct = (abs(incas) / ia_final - 1) * 100
 echo "start_us = $&start_us"
-echo "start_en_us = $&start_a_us"
+echo "start_en_us = $&settle_a_us"
 echo "start_ramp_us = $&start_b_us"
 echo "settle_en_us = $&settle_a_us"
 echo "ok_en_us = $&ok_a_us"
 echo "ok_ramp_us = $&ok_b_us"
 echo "ok_en_ratio = $&ok_en_ratio"
 echo "ok_ramp_ratio = $&ok_ramp_ratio"
+echo "restart_us = $&restart_us"
+echo "restart_ok_us = $&restart_ok_us"
+echo "collapse_ok_drop_us = $&collapse_ok_drop_us"
+echo "collapse_na = $&collapse_na"
 echo "bias_ua = $&bias_ua"
 echo "pd_na = $&pd_na"
 echo "iunit_na = $&iunit_na"

@@ -19,5 +19,10 @@ meas tran idd avg i(vsupply) from=t_start to=t_end
 let lock_pct = 100 * (vact_avg - vr_avg) / vr_avg
 let idd_ua = -idd * 1e6
 print freq_mhz lock_pct idd_ua
+
+* Last three periods for the datasheet plot
+linearize v(xcore.va) v(xcore.vb) v(xcore.vth) v(xcore.vr) v(clk_raw)
+set wr_singlescale
+wrdata osc_wave.txt v(xcore.va) v(xcore.vb) v(xcore.vth) v(xcore.vr) v(clk_raw)
 .endc
 .end

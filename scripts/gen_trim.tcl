@@ -4,7 +4,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 
 # STRING
-set r_code29 400e3         ;# tap 29 to VSS, retuned for 1.000 MHz at code 29
+set r_code29 381.3e3         ;# tap 29 to VSS, retuned for 1.000 MHz at code 29
 set ratio 1.009            ;# geometric step a code
 set width 2                ;# res_high_po width in um
 set base_devices 8         ;# devices in series below tap 0

@@ -90,16 +90,17 @@ set comp_load_units 1
 set comp_pair_l 0.5
 set comp_inv_l 1
 
-set ota_b 2
 set ota_tail_units 2
-set ota_pair_w 4
-set ota_pair_l 1
+set ota_pair_w 0.42
+set ota_pair_l 0.5
 set ota_nmos_w 2
 set ota_nmos_l 2
 set ota_cas_w 2
 set ota_cas_l 2
-set ota_pmos_units 2
-set ota_ci_side 31.4
+set ota_pmos_w 4
+set ota_pmos_l 8
+set ota_ci_side 22.2
+set ota_neutral_side 1.4
 
 # Grid helpers: column c, row r.
 proc cx {c} {return [expr {$c * 260}]}
@@ -144,7 +145,7 @@ sheet_end odeum_comp
 # LOOP AMPLIFIER
 sheet_begin odeum_ota
 set port_row 0
-foreach {kind net} {ipin INP ipin INN opin OUT iopin VDD iopin VSS ipin EN ipin BIAS_OK ipin PBIAS ipin PCAS ipin NBIAS ipin NCAS} {
+foreach {kind net} {ipin INP ipin INN opin OUT iopin VDD iopin VSS ipin EN ipin BIAS_OK ipin PBIAS ipin PCAS ipin NBIAS ipin NCAS ipin PH ipin PHB} {
     port $kind $net -200 [expr {[incr port_row] * 40 - 300}]
 }
 
@@ -169,41 +170,88 @@ mos nfet MSF [cx 2] [ry 7] 0.42 0.15 OUT PRE INNI VSS "follower feedback"
 # Tail
 mos pfet MSW [cx 1] [ry 0] 1 0.35 SUPPLY ENB VDD VDD "power-down switch"
 for {set i 1} {$i <= $ota_tail_units} {incr i} {
-    mos pfet MT$i [cx [expr {1 + $i}]] [ry -1] 2 4 TAILC PBIAS SUPPLY VDD [expr {$i == 1 ? "tail units, I_tail sets B I_tail = 2 C_I V_R / tau" : ""}]
+    mos pfet MT$i [cx [expr {1 + $i}]] [ry -1] 2 4 TAILC PBIAS SUPPLY VDD [expr {$i == 1 ? "tail units, B I_tail = 2 C_I V_R / tau" : ""}]
     mos pfet MTC$i [cx [expr {1 + $i}]] [ry 0] 2 1 TAIL PCAS TAILC VDD [expr {$i == 1 ? "tail cascodes" : ""}]
 }
 
+# Chopper phases
+# CB goes through a NOR with one input tied low so that CA and CB see the same delay.
+mos pfet MCA1 [cx -2] [ry 0] 0.42 0.35 CA1 PH VDD VDD "CA = PH or not BIAS_OK"
+mos pfet MCA2 [cx -2] [ry 1] 0.42 0.35 CAB OKB CA1 VDD ""
+mos nfet MCA3 [cx -2] [ry 2] 0.42 0.15 CAB PH VSS VSS ""
+mos nfet MCA4 [cx -2] [ry 3] 0.42 0.15 CAB OKB VSS VSS ""
+mos pfet MCA5 [cx -2] [ry 4] 0.42 0.35 CA CAB VDD VDD ""
+mos nfet MCA6 [cx -2] [ry 5] 0.42 0.15 CA CAB VSS VSS ""
+mos pfet MCB1 [cx -1] [ry 0] 0.42 0.35 CB1 PHB VDD VDD "CB = PHB, delay of CA"
+mos pfet MCB2 [cx -1] [ry 1] 0.42 0.35 CBB VSS CB1 VDD ""
+mos nfet MCB3 [cx -1] [ry 2] 0.42 0.15 CBB PHB VSS VSS ""
+mos nfet MCB4 [cx -1] [ry 3] 0.42 0.15 CBB VSS VSS VSS ""
+mos pfet MCB5 [cx -1] [ry 4] 0.42 0.35 CB CBB VDD VDD ""
+mos nfet MCB6 [cx -1] [ry 5] 0.42 0.15 CB CBB VSS VSS ""
+
+# Input chopper
+mos nfet MKA1 [cx 2] [ry 8] 0.42 0.15 G1 CA INP VSS "gate swap, small charge"
+mos nfet MKA2 [cx 3] [ry 8] 0.42 0.15 G2 CA INNI VSS ""
+mos nfet MKB1 [cx 4] [ry 8] 0.42 0.15 G2 CB INP VSS ""
+mos nfet MKB2 [cx 5] [ry 8] 0.42 0.15 G1 CB INNI VSS ""
+
 # Input pair
-mos pfet M1 [cx 2] [ry 1] $ota_pair_w $ota_pair_l D1 INP TAIL TAIL "pair, V_os and Gm = B g_m1"
-mos pfet M2 [cx 3] [ry 1] $ota_pair_w $ota_pair_l D2 INNI TAIL TAIL ""
+mos pfet M1 [cx 2] [ry 1] $ota_pair_w $ota_pair_l X1 G1 TAIL TAIL "chopped pair, small for VR kick"
+mos pfet M2 [cx 3] [ry 1] $ota_pair_w $ota_pair_l X2 G2 TAIL TAIL ""
 
-# NMOS mirrors 1:B with low-voltage cascodes
+# Output chopper at the pair drains
+mos nfet MKA3 [cx 2] [ry 9] 0.42 0.15 D1 CA X1 VSS "drain swap, mirrors unchopped"
+mos nfet MKA4 [cx 3] [ry 9] 0.42 0.15 D2 CA X2 VSS ""
+mos nfet MKB3 [cx 4] [ry 9] 0.42 0.15 D2 CB X1 VSS ""
+mos nfet MKB4 [cx 5] [ry 9] 0.42 0.15 D1 CB X2 VSS ""
+
+# Neutralization
+# Every pair drain carries a charge toward the source mirror at the swap, in proportion to
+# its swing. A cap from each drain to the opposite gate returns a charge in proportion to
+# the ramp, which cancels it at tt and splits the residue between ss and ff.
+mim CN1 [cx 6] [ry 8] $ota_neutral_side $ota_neutral_side X1 G2 "about 4 fF, bottom plate on the gate"
+mim CN2 [cx 7] [ry 8] $ota_neutral_side $ota_neutral_side X2 G1 ""
+
+# NMOS mirrors 1:1 with low-voltage cascodes
+# The two bottom units of each mirror trade places under the cascodes at every ramp swap,
+# so their mismatch changes sign with the ramp. Both cascode sources sit at the same
+# voltage, which keeps the mirror continuous across the swap.
 mos nfet MN1C [cx 2] [ry 2] $ota_cas_w $ota_cas_l D1 NCAS S1 VSS "cascode, pole g_mc / C_S"
-mos nfet MN1 [cx 2] [ry 3] $ota_nmos_w $ota_nmos_l S1 D1 VSS VSS "weak inversion, mirror pole"
-mos nfet MN2C [cx 3] [ry 2] $ota_cas_w $ota_cas_l D2 NCAS S2 VSS ""
-mos nfet MN2 [cx 3] [ry 3] $ota_nmos_w $ota_nmos_l S2 D2 VSS VSS ""
-for {set i 1} {$i <= $ota_b} {incr i} {
-    mos nfet MN3C$i [cx [expr {3 + $i}]] [ry 2] $ota_cas_w $ota_cas_l OUT NCAS S3 VSS [expr {$i == 1 ? "sink cascodes, out to 0.2 V" : ""}]
-    mos nfet MN3$i [cx [expr {3 + $i}]] [ry 3] $ota_nmos_w $ota_nmos_l S3 D1 VSS VSS [expr {$i == 1 ? "B copies of MN1" : ""}]
-    mos nfet MN4C$i [cx [expr {3 + $ota_b + $i}]] [ry 2] $ota_cas_w $ota_cas_l PD NCAS S4 VSS ""
-    mos nfet MN4$i [cx [expr {3 + $ota_b + $i}]] [ry 3] $ota_nmos_w $ota_nmos_l S4 D2 VSS VSS [expr {$i == 1 ? "B copies of MN2" : ""}]
-}
+mos nfet MN3C [cx 3] [ry 2] $ota_cas_w $ota_cas_l OUT NCAS S3 VSS "sink cascode, out to 0.2 V"
+mos nfet MN1 [cx 2] [ry 3] $ota_nmos_w $ota_nmos_l U1 D1 VSS VSS "weak inversion, pole above UGF"
+mos nfet MN3 [cx 3] [ry 3] $ota_nmos_w $ota_nmos_l U3 D1 VSS VSS "B = 1, swapped with MN1"
+mos nfet MN2C [cx 4] [ry 2] $ota_cas_w $ota_cas_l D2 NCAS S2 VSS ""
+mos nfet MN4C [cx 5] [ry 2] $ota_cas_w $ota_cas_l PD NCAS S4 VSS ""
+mos nfet MN2 [cx 4] [ry 3] $ota_nmos_w $ota_nmos_l U2 D2 VSS VSS ""
+mos nfet MN4 [cx 5] [ry 3] $ota_nmos_w $ota_nmos_l U4 D2 VSS VSS ""
 
-# PMOS output mirror 1:1
-set column [expr {4 + 2 * $ota_b}]
-for {set i 1} {$i <= $ota_pmos_units} {incr i} {
-    mos pfet MP5$i [cx [expr {$column + $i}]] [ry -1] 4 8 P5 PD VDD VDD [expr {$i == 1 ? "matched, doublet g_mp / ((1+B) C_gsp)" : ""}]
-    mos pfet MP6$i [cx [expr {$column + $ota_pmos_units + $i}]] [ry -1] 4 8 P6 PD VDD VDD ""
-}
+# Mirror swap switches, make before break
+mos nfet MWA1 [cx 2] [ry 4] 0.42 0.15 S1 CBB U1 VSS "low-voltage nodes, small drop"
+mos nfet MWA3 [cx 3] [ry 4] 0.42 0.15 S3 CBB U3 VSS ""
+mos nfet MWB1 [cx 2] [ry 5] 0.42 0.15 S3 CAB U1 VSS ""
+mos nfet MWB3 [cx 3] [ry 5] 0.42 0.15 S1 CAB U3 VSS ""
+mos nfet MWA2 [cx 4] [ry 4] 0.42 0.15 S2 CBB U2 VSS ""
+mos nfet MWA4 [cx 5] [ry 4] 0.42 0.15 S4 CBB U4 VSS ""
+mos nfet MWB2 [cx 4] [ry 5] 0.42 0.15 S4 CAB U2 VSS ""
+mos nfet MWB4 [cx 5] [ry 5] 0.42 0.15 S2 CAB U4 VSS ""
+
+# PMOS output mirror 1:1, swapped the same way
+set column 6
+mos pfet MP5 [cx [expr {$column + 1}]] [ry -2] $ota_pmos_w $ota_pmos_l U5 PD VDD VDD "doublet g_mp / ((1+B) C_gsp)"
+mos pfet MP6 [cx [expr {$column + 2}]] [ry -2] $ota_pmos_w $ota_pmos_l U6 PD VDD VDD ""
+mos pfet MWA5 [cx [expr {$column + 1}]] [ry -1] 0.42 0.35 P5 CB U5 VDD "swap at the cascode sources"
+mos pfet MWA6 [cx [expr {$column + 2}]] [ry -1] 0.42 0.35 P6 CB U6 VDD ""
+mos pfet MWB5 [cx [expr {$column + 3}]] [ry -1] 0.42 0.35 P6 CA U5 VDD ""
+mos pfet MWB6 [cx [expr {$column + 4}]] [ry -1] 0.42 0.35 P5 CA U6 VDD ""
 mos pfet MP5C [cx [expr {$column + 1}]] [ry 0] 4 1 PD PCAS P5 VDD "cascodes, g_out"
-mos pfet MP6C [cx [expr {$column + 1 + $ota_pmos_units}]] [ry 0] 4 1 OUT PCAS P6 VDD ""
+mos pfet MP6C [cx [expr {$column + 2}]] [ry 0] 4 1 OUT PCAS P6 VDD ""
 
 # Power-down pulls
 mos pfet MPU [cx [expr {$column + 2}]] [ry 1] 0.42 0.35 PD EN VDD VDD "mirror gates off"
 mos nfet MPD [cx [expr {$column + 3}]] [ry 1] 0.42 0.15 OUT ENB VSS VSS "output low"
 
 # Integrating capacitor
-mim CI [cx [expr {$column + 4}]] [ry 3] $ota_ci_side $ota_ci_side OUT VSS "C_I 2 pF, tau 2 us"
+mim CI [cx [expr {$column + 4}]] [ry 3] $ota_ci_side $ota_ci_side OUT VSS "C_I 1 pF, tau 2 us"
 
 wire_load CW1 [cx 1] [ry 2] 1f TAIL
 wire_load CW2 [cx 1] [ry 3] 1f D1
@@ -211,4 +259,12 @@ wire_load CW3 [cx 4] [ry 1] 1f D2
 wire_load CW4 [cx 5] [ry 1] 2f PD
 wire_load CW5 [cx 6] [ry 1] 1f INNI
 wire_load CW6 [cx 7] [ry 1] 5f OUT
+wire_load CW7 [cx 12] [ry 0] 1f G1
+wire_load CW8 [cx 12] [ry 1] 1f G2
+wire_load CW9 [cx 12] [ry 2] 0.5f X1
+wire_load CW10 [cx 12] [ry 3] 0.5f X2
+wire_load CW11 [cx 13] [ry 0] 2f CA
+wire_load CW12 [cx 13] [ry 1] 2f CB
+wire_load CW13 [cx 13] [ry 2] 2f CAB
+wire_load CW14 [cx 13] [ry 3] 2f CBB
 sheet_end odeum_ota

@@ -132,34 +132,32 @@ sheet_begin odeum_ramp
 ports {iopin VDD iopin VSS ipin EN ipin PBIAS ipin PCAS ipin PH ipin PHB
        opin IR opin VA opin VB opin VACT}
 
-# Each side is 25 columns of six series pfet 2/4 segments, so the composite
-# W/L matches five reference units and the area per unit is 240 um2.
-# Interdigitate string and ramp columns in layout.
-set segments 6
-set columns 25
-foreach {side top} {S SRC_STR R SRC_RAMP} {
-    set row [expr {$side eq "S" ? 0 : $segments + 1}]
-    for {set col 0} {$col < $columns} {incr col} {
-        for {set seg 0} {$seg < $segments} {incr seg} {
-            set source [expr {$seg == 0 ? "VDD" : "${side}C${col}_$seg"}]
-            set drain [expr {$seg == $segments - 1 ? $top : "${side}C${col}_[expr {$seg + 1}]"}]
-            set comment [expr {$col == 0 && $seg == 0 ? "k source segment, 2/4 unit: k sigma 0.37%" : ""}]
-            mos pfet MK${side}${col}_$seg [cx [expr {$col + 12}]] [ry [expr {$row + $seg}]] 2 4 \
-                $drain PBIAS $source $comment
-        }
-    }
+# LOCAL REFERENCE
+mos pfet MRU [cx 12] [ry 0] 2 4 RU PBIAS VDD "PBIAS unit, 100 nA"
+mos pfet MRC [cx 12] [ry 1] 2 1 NK PCAS RU "cascode, PCAS reference 2/1"
+mos nfet MNK [cx 13] [ry 1] 1 4 NK NK VSS "NBIAS geometry, near 100 nA"
+# PK carries about 2 pF of gate, so its diode runs at 800 nA to settle in about 2 us.
+for {set copy 0} {$copy < 8} {incr copy} {
+    set comment [expr {$copy == 0 ? "1:8 copy, 800 nA into PK" : ""}]
+    mos nfet MNM$copy [cx [expr {14 + $copy % 2}]] [ry [expr {1 + $copy / 2}]] 1 4 PK NK VSS $comment
 }
 
-# Cascodes, one 2/1 per 100 nA as PCAS assumes
-for {set unit 0} {$unit < 5} {incr unit} {
-    set comment [expr {$unit == 0 ? "cascode, PCAS reference 2/1" : ""}]
-    mos pfet MCS$unit [cx [expr {$unit + 12}]] [ry 15] 2 1 IR PCAS SRC_STR $comment
-    mos pfet MCR$unit [cx [expr {$unit + 18}]] [ry 15] 2 1 STEER PCAS SRC_RAMP $comment
+# K SOURCES
+# The string and ramp sources are one long device each, drawn as two L 20 segments
+# because the pfet models end at L 20. They run deep in strong inversion (gm/I near 5)
+# so that the pair matches with few um2, and need no cascode at L 40.
+foreach {side drain} {K PK S IR R STEER} {
+    set width [expr {$side eq "K" ? 6.3 : 4}]
+    set comment [dict get {K "reference, 800 nA at 6.3/40" S "string, 0.5 uA, k sigma 0.32%" R "ramp, matched to string"} $side]
+    set column [dict get {K 16 S 17 R 18} $side]
+    mos pfet MK${side}0 [cx $column] [ry 0] $width 20 ${side}_MID PK VDD $comment
+    mos pfet MK${side}1 [cx $column] [ry 1] $width 20 $drain PK ${side}_MID ""
 }
 
 # Power-down gate pulls
 mos pfet MPB [cx 0] [ry 0] 0.42 0.35 PBIAS EN VDD "PBIAS pull, long for leakage"
 mos pfet MPC [cx 1] [ry 0] 0.42 0.35 PCAS EN VDD "PCAS pull, long for leakage"
+mos pfet MPK [cx 2] [ry 0] 0.42 0.35 PK EN VDD "PK pull, long for leakage"
 
 # Phase decode
 nand2 UNA 0 2 PH EN RST_A {comment_p "min logic, PMOS L for leakage"}
@@ -195,8 +193,8 @@ mim CB0 [cx 2] [ry 10] 12.4 12.4 VB VSS ""
 mim CB1 [cx 3] [ry 10] 12.4 12.4 VB VSS ""
 
 wire_load CW1 [cx 5] [ry 10] 3f STEER
-wire_load CW2 [cx 6] [ry 10] 5f SRC_STR
-wire_load CW3 [cx 7] [ry 10] 5f SRC_RAMP
+wire_load CW2 [cx 6] [ry 10] 10f PK
+wire_load CW3 [cx 7] [ry 10] 2f NK
 wire_load CW4 [cx 8] [ry 10] 2f SEL_A
 wire_load CW5 [cx 9] [ry 10] 2f SEL_B
 wire_load CW6 [cx 5] [ry 12] 2f RST_A

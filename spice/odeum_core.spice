@@ -8,7 +8,7 @@ xramp VDDA VSS EN_CORE PBIAS PCAS PH PHB IR VA VB VACT odeum_ramp
 xtrim IR VSS T0 T1 T2 T3 T4 T5 VR VDDA odeum_trim
 
 * LOOP AMPLIFIER
-xota VR VACT VTH VDDA VSS EN_CORE BIAS_OK PBIAS PCAS NBIAS NCAS odeum_ota
+xota VR VACT VTH VDDA VSS EN_CORE BIAS_OK PBIAS PCAS NBIAS NCAS PH PHB odeum_ota
 
 * COMPARATORS AND LATCH
 xcompa VA VTH SET VDDA VSS EN_CORE PBIAS odeum_comp

@@ -9,14 +9,22 @@ xpc pcas pcas sup sup sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42
 ipc pcas 0 100n
 xnb nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 inb sup nbias 100n
-xnc ncas ncas 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-inc sup ncas 100n
+* NCAS replica: a 2/2 cascode at 0.2 uA with its source held at 0.11 V
+xnc ncas ncas ncs 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+inc sup ncas 200n
+vncs ncs 0 0.11
 
 * CONTROLS
 ven en_src 0 pwl(0 {vdd} 3u {vdd} 3.005u 0)
 ren en_src en 1k
 vok ok_src 0 pwl(0 0 2u 0 2.005u {vdd})
 rok ok_src bias_ok 1k
+
+* RAMP PHASES
+* Both low in reset, PH rises as ramp A starts.
+vph ph_src 0 pwl(0 0 2.01u 0 2.011u {vdd})
+rph ph_src ph 1k
+vphb phb 0 0
 
 * INPUTS
 * V_R comes from the trim string through about 100 kOhm. The ramp input is parked at 0 V.
@@ -25,7 +33,7 @@ rr vr_src vr 100k
 cr vr 0 0.2p
 vact vact 0 0
 
-xdut vr vact vth supo 0 en bias_ok pbias pcas nbias ncas odeum_ota
+xdut vr vact vth supo 0 en bias_ok pbias pcas nbias ncas ph phb odeum_ota
 
 * COMPARATOR LOADS
 xca vact vth outa sup 0 en pbias odeum_comp

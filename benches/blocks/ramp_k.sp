@@ -6,30 +6,31 @@ vcell supply vcell 0
 
 * BIAS FROM DIODE-CONNECTED UNITS
 * The PCAS diode is long and narrow so that the source composite keeps about 0.3 V.
-ipbias pbias 0 pwl(0 100n 8.6u 100n 8.61u 0)
+ipbias pbias 0 pwl(0 100n 18.6u 100n 18.61u 0)
 xpbias pbias pbias supply supply sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-ipcas pcas 0 pwl(0 100n 8.6u 100n 8.61u 0)
+ipcas pcas 0 pwl(0 100n 18.6u 100n 18.61u 0)
 xpcas pcas pcas supply supply sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ENABLE AND PHASES
-* Reset until 2 us, six periods of 1 us, reset from 8 us, power-down from 8.5 us.
-* EN is high at the operating point because PBIAS carries about 20 pF of gates.
-ven ensrc 0 pwl(0 {vdd} 8.5u {vdd} 8.502u 0)
+* Power-down until EN rises at 1 us, then reset while PK settles, six periods of 1 us
+* from 12 us, reset from 18 us and power-down from 18.5 us.
+* The last A phase lasts 0.95 us so that VA passes 0.45 V for the compliance figure.
+ven ensrc 0 pwl(0 0 1u 0 1.002u {vdd} 18.5u {vdd} 18.502u 0)
 ren ensrc en 10k
 vph phsrc 0 pwl(0 0
-+ 2.000u 0 2.001u {vdd} 2.500u {vdd} 2.501u 0
-+ 3.000u 0 3.001u {vdd} 3.500u {vdd} 3.501u 0
-+ 4.000u 0 4.001u {vdd} 4.500u {vdd} 4.501u 0
-+ 5.000u 0 5.001u {vdd} 5.500u {vdd} 5.501u 0
-+ 6.000u 0 6.001u {vdd} 6.500u {vdd} 6.501u 0
-+ 7.000u 0 7.001u {vdd} 7.500u {vdd} 7.501u 0)
++ 12.000u 0 12.001u {vdd} 12.500u {vdd} 12.501u 0
++ 13.000u 0 13.001u {vdd} 13.500u {vdd} 13.501u 0
++ 14.000u 0 14.001u {vdd} 14.500u {vdd} 14.501u 0
++ 15.000u 0 15.001u {vdd} 15.500u {vdd} 15.501u 0
++ 16.000u 0 16.001u {vdd} 16.500u {vdd} 16.501u 0
++ 17.000u 0 17.001u {vdd} 17.950u {vdd} 17.951u 0)
 vphb phbsrc 0 pwl(0 0
-+ 2.500u 0 2.501u {vdd} 3.000u {vdd} 3.001u 0
-+ 3.500u 0 3.501u {vdd} 4.000u {vdd} 4.001u 0
-+ 4.500u 0 4.501u {vdd} 5.000u {vdd} 5.001u 0
-+ 5.500u 0 5.501u {vdd} 6.000u {vdd} 6.001u 0
-+ 6.500u 0 6.501u {vdd} 7.000u {vdd} 7.001u 0
-+ 7.500u 0 7.501u {vdd} 8.000u {vdd} 8.001u 0)
++ 12.500u 0 12.501u {vdd} 13.000u {vdd} 13.001u 0
++ 13.500u 0 13.501u {vdd} 14.000u {vdd} 14.001u 0
++ 14.500u 0 14.501u {vdd} 15.000u {vdd} 15.001u 0
++ 15.500u 0 15.501u {vdd} 16.000u {vdd} 16.001u 0
++ 16.500u 0 16.501u {vdd} 17.000u {vdd} 17.001u 0
++ 17.950u 0 17.951u {vdd} 18.000u {vdd} 18.001u 0)
 rph phsrc ph 1k
 rphb phbsrc phb 1k
 cph ph 0 5f
@@ -48,61 +49,83 @@ cvb vb 0 10f
 
 .control
 set num_threads=1
-save v(va) v(vb) v(vact) v(ph) v(phb) v(ir) i(vcell) i(vir) v(xdut.sel_a) v(xdut.sel_b) v(xdut.src_ramp) v(xdut.steer)
-tran 0.5n 10u 0 1n
+save v(va) v(vb) v(vact) v(ph) v(phb) v(ir) v(pbias) i(vcell) i(vir) v(xdut.sel_a) v(xdut.sel_b) v(xdut.pk) v(xdut.steer)
+save @m.xdut.xmkr1.msky130_fd_pr__pfet_01v8[id]
+tran 0.5n 20u 0 1n
+let iramp = abs(@m.xdut.xmkr1.msky130_fd_pr__pfet_01v8[id])
 
 * MIRROR RATIO, mid ramp of both phases
-meas tran icell_a avg i(vcell) from=5.1u to=5.4u
-meas tran istr_a avg i(vir) from=5.1u to=5.4u
-meas tran icell_b avg i(vcell) from=5.6u to=5.9u
-meas tran istr_b avg i(vir) from=5.6u to=5.9u
-let k_ratio = 0.5 * ((icell_a - istr_a) / istr_a + (icell_b - istr_b) / istr_b)
+meas tran iramp_a avg iramp from=15.1u to=15.4u
+meas tran istr_a avg i(vir) from=15.1u to=15.4u
+meas tran iramp_b avg iramp from=15.6u to=15.9u
+meas tran istr_b avg i(vir) from=15.6u to=15.9u
+let k_ratio = 0.5 * (iramp_a / istr_a + iramp_b / istr_b)
 let istring_ua = 1e6 * 0.5 * (istr_a + istr_b)
-let icharge_ua = 1e6 * 0.5 * (icell_a - istr_a + icell_b - istr_b)
-let vr_mv = 1e3 * v(ir)[length(v(ir)) - 1]
-meas tran vtop avg v(ir) from=5.1u to=5.9u
+let icharge_ua = 1e6 * 0.5 * (iramp_a + iramp_b)
+meas tran vtop avg v(ir) from=15.1u to=15.9u
 let vtop_mv = 1e3 * vtop
 
+* COMPLIANCE, ramp current at 0.45 V against 0.05 V of the same ramp
+meas tran t_low when v(va)=0.05 rise=1 from=17u to=17.95u
+meas tran t_high when v(va)=0.45 rise=1 from=17u to=17.95u
+meas tran iramp_low find iramp at=t_low
+meas tran iramp_high find iramp at=t_high
+let k_droop_pct = 100 * (iramp_high / iramp_low - 1)
+
 * SLOPE AND PEAK
-meas tran t_lo when v(va)=0.05 rise=1 from=5u to=5.5u
-meas tran t_hi when v(va)=0.25 rise=1 from=5u to=5.5u
+meas tran t_lo when v(va)=0.05 rise=1 from=15u to=15.5u
+meas tran t_hi when v(va)=0.25 rise=1 from=15u to=15.5u
 let slope_v_per_us = 0.2 / (t_hi - t_lo) / 1e6
-meas tran peak_a max v(va) from=5u to=5.51u
+meas tran peak_a max v(va) from=15u to=15.51u
 let vpeak_mv = 1e3 * peak_a
 let cramp_pf = 1e12 * icharge_ua * 1e-6 / (slope_v_per_us * 1e6)
 
-* HAND-OVER AT 5.5 us: VACT follows the fresh ramp B
-meas tran vact_new find v(vact) at=5.52u
-meas tran vb_new find v(vb) at=5.52u
+* HAND-OVER AT 15.5 us: VACT follows the fresh ramp B
+meas tran vact_new find v(vact) at=15.52u
+meas tran vb_new find v(vb) at=15.52u
 let vact_start_mv = 1e3 * vact_new
 let vact_offset_mv = 1e3 * (vact_new - vb_new)
-meas tran t_phfall when v(ph)=0.9 fall=1 from=5.4u to=5.6u
-meas tran t_selafall when v(xdut.sel_a)=0.9 fall=1 from=5.4u to=5.6u
-meas tran t_selbrise when v(xdut.sel_b)=0.9 rise=1 from=5.4u to=5.6u
+meas tran t_phfall when v(ph)=0.9 fall=1 from=15.4u to=15.6u
+meas tran t_selafall when v(xdut.sel_a)=0.9 fall=1 from=15.4u to=15.6u
+meas tran t_selbrise when v(xdut.sel_b)=0.9 rise=1 from=15.4u to=15.6u
 let hold_ns = 1e9 * (t_selafall - t_phfall)
 let break_ns = 1e9 * (t_selbrise - t_selafall)
-meas tran vact_open find v(vact) when v(xdut.sel_a)=0.9 fall=1 from=5.4u to=5.6u
+meas tran vact_open find v(vact) when v(xdut.sel_a)=0.9 fall=1 from=15.4u to=15.6u
 let vact_open_mv = 1e3 * vact_open
 let sel_both = 0.5 * (v(xdut.sel_a) + v(xdut.sel_b) - abs(v(xdut.sel_a) - v(xdut.sel_b)))
-meas tran sel_overlap max sel_both from=2u to=8.4u
+meas tran sel_overlap max sel_both from=12u to=18.4u
 
 * HEADROOM AT PEAK
-meas tran vsrc_peak find v(xdut.src_ramp) at=5.49u
-meas tran vsteer_peak find v(xdut.steer) at=5.49u
+meas tran vsteer_peak find v(xdut.steer) at=15.49u
+meas tran vpk find v(xdut.pk) at=15.49u
+
+* WAKE: time from PBIAS settled (1 mV) to the string current settled (1%)
+* Both are the last sample outside the band, taken from vectors so that nothing
+* can keep a stale value.
+meas tran pbias_final avg v(pbias) from=11u to=11.9u
+meas tran istr_final avg i(vir) from=18.1u to=18.4u
+let awake = time gt 1.001u and time lt 11.9u
+let pbias_out = awake and (abs(v(pbias) - pbias_final) gt 1m)
+let istr_out = awake and (abs(i(vir) / istr_final - 1) gt 0.01)
+let pbias_settle_us = 1e6 * (vecmax(time * pbias_out) - 1u)
+let pk_settle_us = 1e6 * (vecmax(time * istr_out) - 1u) - pbias_settle_us
 
 * CURRENTS
-meas tran icell_run avg i(vcell) from=4u to=7u
+meas tran icell_run avg i(vcell) from=14u to=16u
 let iramp_ua = 1e6 * icell_run
-meas tran icell_pd avg i(vcell) from=9.5u to=10u
+meas tran icell_idle avg i(vcell) from=18.1u to=18.4u
+meas tran iramp_idle avg iramp from=18.1u to=18.4u
+let ilocal_ua = 1e6 * (icell_idle - istr_final - iramp_idle)
+meas tran icell_pd avg i(vcell) from=19.5u to=20u
 let ipd_na = 1e9 * icell_pd
-meas tran vact_pd max v(vact) from=9.5u to=10u
-meas tran va_pd max v(va) from=9.5u to=10u
-meas tran vb_pd max v(vb) from=9.5u to=10u
+meas tran vact_pd max v(vact) from=19.5u to=20u
+meas tran va_pd max v(va) from=19.5u to=20u
+meas tran vb_pd max v(vb) from=19.5u to=20u
 
 print k_ratio istring_ua icharge_ua vtop_mv slope_v_per_us vpeak_mv cramp_pf
 print vact_start_mv vact_offset_mv hold_ns break_ns vact_open_mv sel_overlap
-print vsrc_peak vsteer_peak peak_a
-
+print vsteer_peak vpk peak_a k_droop_pct
+print pbias_settle_us pk_settle_us ilocal_ua
 print iramp_ua ipd_na vact_pd va_pd vb_pd
 .endc
 .end
