@@ -9,7 +9,7 @@ CONFIG := signoff/odeum_wake.toml
 NETLISTS := $(CELLS:%=build/%.spice)
 
 .PHONY: all setup netlists seq test signoff osc lock clean
-.PHONY: trim-schematic mirror-unbalance ota-dc wake-supply-ramp wake-en-fall design-review-runs
+.PHONY: trim-schematic
 
 all: netlists seq
 
@@ -68,19 +68,13 @@ osc: setup all
 
 # ---- Runs outside CI, results recorded in doc/runs ----------------------------------
 
-design-review-runs: mirror-unbalance ota-dc wake-supply-ramp wake-en-fall
+REVIEW_RUNS := mirror-unbalance ota-dc wake-supply-ramp wake-en-fall block-currents
 
-mirror-unbalance: all
-	tclsh scripts/record_run.tcl mirror_unbalance tt
+.PHONY: design-review-runs $(REVIEW_RUNS)
+design-review-runs: $(REVIEW_RUNS)
 
-ota-dc: all
-	tclsh scripts/record_run.tcl ota_dc ss
-
-wake-supply-ramp: all
-	tclsh scripts/record_run.tcl wake_supply_ramp tt
-
-wake-en-fall: all
-	tclsh scripts/record_run.tcl wake_en_fall tt
+$(REVIEW_RUNS): setup all
+	tclsh scripts/record_run.tcl $(subst -,_,$@)
 
 clean:
 	rm -rf build spec

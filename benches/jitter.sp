@@ -41,43 +41,54 @@ vth vth 0 dc 0.4
 .control
 set num_threads=1
 set wr_singlescale
+* Each analysis opens a new plot, so results are carried in control variables.
 
 * Operating point with V_TH at twice V_R
 op
-let v_r = v(vr)
-let i_ramp = i(vsense)
-alter vth dc = 2 * v_r
-alter vhold dc = 2 * v_r
+let v_r_op = v(vr)
+let i_ramp_op = i(vsense)
+let v_th_op = 2 * v(vr)
+set v_r_value = $&v_r_op
+set i_ramp_value = $&i_ramp_op
+set v_th_value = $&v_th_op
+alter vth dc = $v_th_value
+alter vhold dc = $v_th_value
 
-* Trip point of comparator A
-dc vhold 0 0.7 0.5m
-meas dc v_trip when v(out)=0.9 rise=1
-alter vhold dc = v_trip
-
-* Comparator noise at its output, referred back through its DC gain
-noise v(out) vhold dec 20 1k 1g
-setplot noise2
-let vn_out = onoise_total
-alter vhold ac = 1
-ac dec 5 1k 10k
-let gain = abs(v(out)[0])
-let vn_comp_uv = vn_out / gain * 1e6
-
-* Ramp current noise
-alter vhold ac = 0
+* Ramp current noise, first, so that its plots are noise1 and noise2
 noise v(isense) vhold dec 20 1k 1g
 setplot noise1
 let i_density = onoise_spectrum / 1e6
 wrdata jitter_current.txt i_density
 
+* Trip point of comparator A
+dc vhold 0 0.7 0.5m
+meas dc v_trip when v(out)=0.9 rise=1
+set v_trip_value = $&v_trip
+alter vhold dc = $v_trip_value
+
+* Comparator noise at its output, referred back through its DC gain
+noise v(out) vhold dec 20 1k 1g
+setplot noise4
+set vn_out_value = $&onoise_total
+alter vhold ac = 1
+ac dec 5 1k 10k
+let gain_low = abs(v(out)[0])
+set gain_value = $&gain_low
+
+alter vhold ac = 0
+
 * Capacitance of node A, ramp capacitor and every load on it
 alter lhold = 1e3
 alter iprobe ac = 1
 ac lin 1 100k 100k
-let c_ramp_pf = 1 / (2 * 3.141592653589793 * 1e5 * abs(v(va))) * 1e12
+let c_node = 1 / (2 * 3.141592653589793 * 1e5 * abs(v(va)))
+set c_value = $&c_node
 
-let i_ramp_ua = i_ramp * 1e6
-let gain_db = 20 * log10(gain)
-print v_r v_trip vn_comp_uv gain_db i_ramp_ua c_ramp_pf
+let v_r = $v_r_value
+let vn_comp_uv = $vn_out_value / $gain_value * 1e6
+let gain_db = 20 * log10($gain_value)
+let i_ramp_ua = $i_ramp_value * 1e6
+let c_ramp_pf = $c_value * 1e12
+print v_r vn_comp_uv gain_db i_ramp_ua c_ramp_pf
 .endc
 .end

@@ -48,6 +48,7 @@ meas tran id avg i(vsupply_d) from=t_start to=t_end
 let idd_ua = -(ia + id) * 1e6
 let idd_analog_ua = -ia * 1e6
 let idd_seq_ua = -id * 1e6
-print ready_us ferr_pct idd_ua idd_analog_ua idd_seq_ua
+let f_settled_mhz = f_settled / 1e6
+print ready_us ferr_pct idd_ua idd_analog_ua idd_seq_ua f_settled_mhz
 .endc
 .end

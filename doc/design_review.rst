@@ -29,10 +29,13 @@ Findings of the first review
      - The amplifier works large-signal, so a source-sink imbalance e of its mirrors moves
        f by e/2 and its offset by V_os / V_R.
      - blocking
-     - The planned chopper at PH was dropped (second review, case 1). The pair and mirrors
-       are matched instead and booked in the spread budget.
-     - Row spread (osc, 30 samples). Make target ``mirror-unbalance`` (outside CI), which
-       unbalances the PMOS output mirror by 2% and expects f to move 1.0 +/- 0.2%.
+     - The planned chopper around the pair and the NMOS mirrors was replaced (second
+       review, case 1). The input pair alone is chopped at PH, gates and drains, and the two
+       units of every 1:1 mirror swap under their cascodes at PH, so offset and imbalance
+       change sign with the ramp while the mirror nodes see unchopped waveforms.
+     - Row spread (osc, 30 samples). Make target ``mirror-unbalance`` (outside CI) draws
+       one PMOS output mirror unit 2% wide; with the swap the design expects f to move well
+       under 0.2%, where an unchopped mirror moves it by 1.0%.
    * - 3
      - Mirrors sized for offset put their poles at the amplifier's unity-gain frequency.
      - blocking
@@ -111,6 +114,9 @@ Findings of the second review
    * - 1
      - Chopping at PH puts the amplifier's delay into the period: T_H = 2 R_T C / k + 2t.
      - blocking
-     - No chopper at PH. Measured t of 61 to 73 ns would have moved f by 24 to 29%.
-     - ota_delay block bench at tt, ss and ff (see ``doc/notes/chopper-delay.md``); lock
-       rows (osc).
+     - Nothing with a delay sits inside a chopper switched at the ramp swap. The measured
+       delay of the pair and NMOS mirrors, 58 to 73 ns, would have moved f by 24 to 29%.
+       Only the pair and its switches are chopped; the charge its drains carry across the
+       swap is cancelled by 4 fF cross capacitors to the opposite gates.
+     - ota_delay and ota_bal block benches at tt, ss and ff (note "A chopper at the ramp
+       phase puts the amplifier delay into the period"); lock rows (osc) at every corner.

@@ -1,0 +1,47 @@
+odeum_wake with EN falling in the middle of a CLK_OUT high phase
+.include spice/odeum_core.spice
+.include spice/odeum_wake.spice
+.include build/odeum_seq.spice
+
+* SUPPLIES
+vsupply_a supply_a 0 {vdd}
+rsupply_a supply_a vdda 2
+vsupply_d supply_d 0 {vdd}
+rsupply_d supply_d vddd 2
+
+* CONTROLS
+* t_fall is set by the run script to the middle of a high phase after ready
+.param t_fall=30u
+ven en_src 0 pwl(0 0 1u 0 1.01u {vdd} {t_fall} {vdd} {t_fall + 10n} 0)
+ren en_src en 10k
+vt5 t5_src 0 {vdd}
+rt5 t5_src t5 10k
+rt0 t0 0 10k
+rt1 t1 0 10k
+rt2 t2 0 10k
+rt3 t3 0 10k
+rt4 t4 0 10k
+
+xmacro vdda vddd 0 en t0 t1 t2 t3 t4 t5 clk_out ready odeum_wake
+cclk clk_out 0 20f
+cready ready 0 10f
+
+.control
+set num_threads=1
+save v(en) v(ready) v(clk_out) v(xmacro.clk_raw) v(xmacro.en_core)
+tran 2n 42u 0 2n
+
+* Last CLK_OUT pulse against the raw period
+meas tran t_last_rise when v(clk_out)=0.9 rise=LAST
+meas tran t_last_fall when v(clk_out)=0.9 fall=LAST
+meas tran t_raw_rise when v(xmacro.clk_raw)=0.9 rise=1 td=25u
+meas tran t_raw_next when v(xmacro.clk_raw)=0.9 rise=2 td=25u
+let last_pulse_pct = 100 * (t_last_fall - t_last_rise) / (t_raw_next - t_raw_rise)
+meas tran t_ready_fall when v(ready)=0.9 fall=1
+meas tran t_core_off when v(xmacro.en_core)=0.9 fall=1
+let ready_fall_after_clk_ns = (t_ready_fall - t_last_fall) * 1e9
+let core_off_after_ready_ns = (t_core_off - t_ready_fall) * 1e9
+meas tran clk_after_off max v(clk_out) from=t_ready_fall to=42u
+print last_pulse_pct ready_fall_after_clk_ns core_off_after_ready_ns clk_after_off
+.endc
+.end

@@ -18,4 +18,4 @@ A chopper at PH would have moved f by about a quarter, against the 1% of the loc
 
 ## Fix
 
-The amplifier is built without a chopper. Its input pair and NMOS mirrors are matched instead, and their offset and half-weight imbalance are booked in the spread budget. Whatever stays inside a chopper switched at the swap must have a delay well under 1 ns, since 0.6 ns is already 0.25% of f.
+No part with a delay sits inside a chopper switched at the ramp swap. The input pair alone is chopped at PH (its gates and its drains), and the two units of every 1:1 mirror swap under their cascodes at PH, where both units see the same voltage. The mirror nodes then see the waveforms of an unchopped amplifier, so their delay still cancels, while the pair offset and the mirror imbalance change sign with the ramp. The charge that the pair drains carry across each swap is cancelled by a 4 fF capacitor from each drain to the opposite gate. The attempts and their figures are in the note "Loop amplifier matching".
