@@ -7,11 +7,11 @@ odeum_core in lock at middle code
 .control
 set num_threads=1
 save v(clk_raw) v(xcore.vact) v(xcore.vr) v(xcore.vth) v(xcore.va) v(xcore.vb) i(vsupply) v(bias_ok)
-tran 2n 45u 0 2n
+tran 2n 40u 0 2n
 
 * Ten whole periods after the loop has settled
-meas tran t_start when v(clk_raw)=0.9 rise=1 td=30u
-meas tran t_end when v(clk_raw)=0.9 rise=11 td=30u
+meas tran t_start when v(clk_raw)=0.9 rise=1 td=25u
+meas tran t_end when v(clk_raw)=0.9 rise=11 td=25u
 let freq_mhz = 10 / (t_end - t_start) / 1e6
 meas tran vact_avg avg v(xcore.vact) from=t_start to=t_end
 meas tran vr_avg avg v(xcore.vr) from=t_start to=t_end

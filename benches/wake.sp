@@ -37,8 +37,8 @@ let ready_us = (t_ready - t_en) * 1e6
 * First clock cycle after ready against ten settled cycles at the end
 meas tran t_first when v(clk_out)=0.9 rise=1
 meas tran t_second when v(clk_out)=0.9 rise=2
-meas tran t_start when v(clk_out)=0.9 rise=1 td=32u
-meas tran t_end when v(clk_out)=0.9 rise=11 td=32u
+meas tran t_start when v(clk_out)=0.9 rise=1 td=30u
+meas tran t_end when v(clk_out)=0.9 rise=11 td=30u
 let f_first = 1 / (t_second - t_first)
 let f_settled = 10 / (t_end - t_start)
 let ferr_pct = 100 * (f_first / f_settled - 1)

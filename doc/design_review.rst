@@ -81,12 +81,14 @@ Findings of the first review
    * - 10
      - The bias cell's current was under-counted.
      - minor
-     - Legs at 0.1 uA, the cell within 0.9 uA.
+     - Beta-multiplier legs of 0.1 and 0.4 uA, the cell at 0.83 uA at tt.
      - Make target ``block-currents`` (outside CI) prints each block's current at tt.
    * - 11
      - G_eff was half its value.
      - minor
-     - tau = 2 C_I V_R / (B I_tail) with C_I of about 2 pF.
+     - tau = 2 C_I V_R / (B I_tail); with B = 1 and I_tail of 0.2 uA, C_I of 0.7 pF gives
+       tau of 1.4 us, shorter than planned so that the loop settles from twice the
+       frequency to within 1% by the 13th edge.
      - Step rows (step bench).
    * - 12
      - The step bench runs about 120 us at ss.

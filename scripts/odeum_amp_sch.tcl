@@ -99,7 +99,7 @@ set ota_cas_w 2
 set ota_cas_l 2
 set ota_pmos_w 4
 set ota_pmos_l 8
-set ota_ci_side 22.2
+set ota_ci_side 18.6
 set ota_neutral_side 1.4
 
 # Grid helpers: column c, row r.
@@ -251,7 +251,7 @@ mos pfet MPU [cx [expr {$column + 2}]] [ry 1] 0.42 0.35 PD EN VDD VDD "mirror ga
 mos nfet MPD [cx [expr {$column + 3}]] [ry 1] 0.42 0.15 OUT ENB VSS VSS "output low"
 
 # Integrating capacitor
-mim CI [cx [expr {$column + 4}]] [ry 3] $ota_ci_side $ota_ci_side OUT VSS "C_I 1 pF, tau 2 us"
+mim CI [cx [expr {$column + 4}]] [ry 3] $ota_ci_side $ota_ci_side OUT VSS "C_I 0.7 pF, tau 1.4 us for the wake budget"
 
 wire_load CW1 [cx 1] [ry 2] 1f TAIL
 wire_load CW2 [cx 1] [ry 3] 1f D1

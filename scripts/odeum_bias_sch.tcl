@@ -182,6 +182,10 @@ for {set i 0} {$i < $size(detect_n)} {incr i} {
     pmos MPD_$i [expr {960 + 200 * $i}] [expr {$y + 200}] 2 4 DET PBIAS RD [expr {$i ? "" : "unit copy, degenerated"}]
 }
 nmos MND 960 [expr {$y + 400}] 1 4 DET NBIAS VSS "unit sink"
+# A second sink once BIAS_OK is high gives the detector hysteresis, so that a mismatch
+# which puts the trip point near the final current cannot drop BIAS_OK again.
+nmos MNDH 1160 [expr {$y + 400}] 1 4 DET NBIAS DH "hysteresis sink"
+nmos MNDS 1360 [expr {$y + 400}] 0.42 0.35 DH BIAS_OK VSS ""
 pmos MPO1 1800 $y 0.84 0.35 ARM1 DET VDD ""
 pmos MPO2 1800 [expr {$y + 200}] 0.84 0.35 ARM START ARM1 ""
 nmos MNO1 2040 $y 0.42 0.35 ARM DET VSS ""
