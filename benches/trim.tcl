@@ -27,6 +27,8 @@ proc run_code {code} {
   puts $handle [string map [list @CODE@ $code] $body]
   close $handle
   set log [file join $work trim_$code.log]
+  # ngspice writes the deck's data files into its working folder
+  cd $work
   if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
     error "ngspice failed at code $code: $message"
   }

@@ -122,3 +122,24 @@ Findings of the second review
        swap is cancelled by 4 fF cross capacitors to the opposite gates.
      - ota_delay and ota_bal block benches at tt, ss and ff (note "A chopper at the ramp
        phase puts the amplifier delay into the period"); lock rows (osc) at every corner.
+
+Results of the runs outside CI
+------------------------------
+
+Each run is recorded in ``doc/runs`` by its make target, on the schematic netlists at tt
+unless noted.
+
+- ``mirror-unbalance``: one PMOS output mirror unit drawn 2% wide moves f by -0.005%, where
+  an unchopped mirror would move it by 1.0%.
+- ``ota-dc`` (ss): 58.4 dB of gain with the output at 0.2 V and 73.9 dB at the locked V_TH,
+  against the architecture's budget of 70 dB at 0.2 V. This budget is not met; the lock and
+  drift rows at ss hold.
+- ``wake-supply-ramp``: with EN tied high through a 50 us ramp of both supplies, READY stays
+  low until BIAS_OK and rises on the 13th CLK_RAW edge after it, 4.6 us after the supplies
+  pass 1.62 V.
+- ``wake-en-fall``: EN falls a quarter period into a CLK_OUT high phase. The last pulse
+  lasts 50.2% of the period, READY falls 0.1 ns after its falling edge, EN_CORE 0.7 ns after
+  READY, and CLK_OUT stays at 0 V afterwards.
+- ``block-currents``: bias 0.83, ramp and string 2.06, loop amplifier 0.43, comparators 0.65
+  and latch 0.14 uA, 4.10 uA for the core. The ramp cell is over its planned 1.0 uA by its
+  local mirror (0.9 uA), which the total of 4.23 uA with the sequencer still carries.

@@ -20,9 +20,10 @@ proc simulate {config bench corner args} {
   if {[catch {exec signoff sim $config $bench --corner $corner --samples 0 {*}$args 2>@1} output]} {
     error "signoff sim $bench at $corner failed: $output"
   }
-  set log [file join build signoff $name.sim.$bench spec $bench $corner run.log]
-  if {![file exists $log]} { error "no run log at $log:\n$output" }
-  return [read_text $log]
+  # A run with --at parameters has them in its folder name
+  set logs [glob -nocomplain [file join build signoff $name.sim.$bench spec $bench $corner* run.log]]
+  if {[llength $logs] != 1} { error "expected one run log of $bench at $corner, found [llength $logs]:\n$output" }
+  return [read_text [lindex $logs 0]]
 }
 
 proc figure {text name} { return [::odeum::figures::read_figure $text $name] }
@@ -101,7 +102,7 @@ switch -- $run {
       "| last CLK_OUT pulse, share of the period | [format %.1f [figure $text last_pulse_pct]]% |" \
       "| READY falls after the last CLK_OUT falling edge | [format %.1f [figure $text ready_fall_after_clk_ns]] ns |" \
       "| EN_CORE falls after READY | [format %.1f [figure $text core_off_after_ready_ns]] ns |" \
-      "| highest CLK_OUT after READY fell | [format %.3f [figure $text clk_after_off]] V |"]
+      "| highest CLK_OUT from 5 ns after READY fell | [format %.3f [figure $text clk_after_off]] V |"]
   }
   block_currents {
     file mkdir build/runs

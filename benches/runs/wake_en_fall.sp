@@ -41,7 +41,9 @@ meas tran t_ready_fall when v(ready)=0.9 fall=1
 meas tran t_core_off when v(xmacro.en_core)=0.9 fall=1
 let ready_fall_after_clk_ns = (t_ready_fall - t_last_fall) * 1e9
 let core_off_after_ready_ns = (t_core_off - t_ready_fall) * 1e9
-meas tran clk_after_off max v(clk_out) from=t_ready_fall to=42u
+* The last falling edge is still settling when READY falls, so look from 5 ns later
+let t_after = t_ready_fall + 5e-9
+meas tran clk_after_off max v(clk_out) from=t_after to=42u
 print last_pulse_pct ready_fall_after_clk_ns core_off_after_ready_ns clk_after_off
 .endc
 .end
