@@ -8,10 +8,9 @@ CONFIG := signoff/odeum_wake.toml
 
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: all setup netlists seq test signoff osc lock clean
-.PHONY: trim-schematic
+.PHONY: all setup netlists schematics seq test signoff osc lock clean
 
-all: netlists seq
+all: netlists seq schematics
 
 # ---- Set-up -------------------------------------------------------------------------
 # The EDA tools and the PDK come with the machine; Debian gives the rest.
@@ -34,8 +33,14 @@ build/%.spice: xschem/%.sch | build
 	  -o build --netlist_filename $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
 
-trim-schematic:
-	tclsh scripts/gen_trim.tcl xschem/odeum_trim.sch
+# The generators write their sheets again into build/sch, which sign-off compares
+# with the committed ones.
+GENERATORS := odeum_amp_sch odeum_ramp_latch_sch odeum_bias_sch gen_trim
+
+schematics: | build
+	@mkdir -p build/sch
+	@for generator in $(GENERATORS); do \
+	  SHEET_DIR=build/sch tclsh scripts/$$generator.tcl || exit 1; done
 
 # ---- Sequencer --------------------------------------------------------------------
 
