@@ -129,13 +129,13 @@ Results of the runs outside CI
 Each run is recorded in ``doc/runs`` by its make target, on the schematic netlists at tt
 unless noted.
 
-- ``mirror-unbalance``: one PMOS output mirror unit drawn 2% wide moves f by -0.005%, where
+- ``mirror-unbalance``: one PMOS output mirror unit drawn 2% wide moves f by -0.007%, where
   an unchopped mirror would move it by 1.0%.
 - ``ota-dc`` (ss): 58.4 dB of gain with the output at 0.2 V and 73.9 dB at the locked V_TH,
   against the architecture's budget of 70 dB at 0.2 V. This budget is not met; the lock and
   drift rows at ss hold.
 - ``wake-supply-ramp``: with EN tied high through a 50 us ramp of both supplies, READY stays
-  low until BIAS_OK and rises on the 13th CLK_RAW edge after it, 4.6 us after the supplies
+  low until BIAS_OK and rises on the 13th CLK_RAW edge after it, 5.7 us after the supplies
   pass 1.62 V.
 - ``wake-en-fall``: EN falls a quarter period into a CLK_OUT high phase. The last pulse
   lasts 50.2% of the period, READY falls 0.1 ns after its falling edge, EN_CORE 0.7 ns after

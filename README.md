@@ -42,7 +42,7 @@ The figures below come from one `signoff run signoff/odeum_wake.toml` of this re
 
 Figures in parentheses are not rows at that corner. The drift is set by the res_high_po string alone (+470 ppm/K), so the stretch row needs another first-order term. The jitter estimate counts the flicker noise of the shared bias at full weight, which the loop partly tracks, so it is an upper estimate. The real-number model, the sequencer's place and route and the layouts are not built yet; their rows stand in `signoff/pending`.
 
-Runs outside CI, recorded in `doc/runs` by the make targets of the same names: `mirror-unbalance` (one PMOS output mirror unit 2% wide moves f by -0.005%), `ota-dc` (gain with the output at 0.2 V at ss), `wake-supply-ramp` (power-up with EN tied high), `wake-en-fall` (EN falling in a CLK_OUT high phase) and `block-currents` (each cell's current at tt).
+Runs outside CI, recorded in `doc/runs` by the make targets of the same names: `mirror-unbalance` (one PMOS output mirror unit 2% wide moves f by -0.007%), `ota-dc` (gain with the output at 0.2 V at ss), `wake-supply-ramp` (power-up with EN tied high), `wake-en-fall` (EN falling in a CLK_OUT high phase) and `block-currents` (each cell's current at tt).
 
 ![Ramps, V_TH, V_R and CLK_RAW at tt, middle code, from make osc (schematic)](doc/img/osc_typical.png)
 
@@ -69,7 +69,7 @@ Runs outside CI, recorded in `doc/runs` by the make targets of the same names: `
 | odeum_latch | S R EN BIAS_OK PH PHB CLK VDD VSS | 0.14 uA |
 | odeum_seq | CLK_RAW EN BIAS_OK READY CLK_OUT EN_CORE VDDD VSS | 0.12 uA |
 
-The trim cell has a VDD port for the inverters of its tap-select tree. The loop amplifier takes PH and PHB for its chopper, and BIAS_OK in place of a separate preset: while BIAS_OK is low it is a follower and presets V_TH to V_R. Currents are from the block-currents run and the wake bench.
+The trim cell has a VDD port for the inverters of its tap-select tree. The loop amplifier takes PH and PHB for its chopper, and BIAS_OK in place of a separate preset: while BIAS_OK is low it is a follower and presets V_TH to V_R. Currents are from the block-currents run and the wake bench at tt, on the schematic netlists.
 
 ## Use
 
@@ -78,7 +78,7 @@ Two commands do all the set-up on a fresh machine of this kind (they install the
     make osc     # the oscillator at typical: frequency, lock and current, and build/osc_typical.png
     make test    # builds every netlist and the sequencer, then runs the tests
 
-`make signoff` runs the project's sign-off, `signoff run signoff/odeum_wake.toml`, which the project needs as a tool. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means that what failed is on the pending list, `signoff/pending`, with its reason. CI (`.ci/run`) builds everything from source, runs the tests and the whole sign-off, and prints the pending list. The sign-off of this revision took 36 minutes of wall time on 8 cores (253 CPU minutes), above the 30 minutes aimed at; the drift row (24 transients) and the 30 mismatch samples of the spread row take most of it.
+`make signoff` runs the project's sign-off, `signoff run signoff/odeum_wake.toml`, which the project needs as a tool. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means that what failed is on the pending list, `signoff/pending`, with its reason. CI (`.ci/run`) builds everything from source, runs the tests and the whole sign-off, and prints the pending list. The last `.ci/run` on a clean clone took 43 minutes of wall time on 8 cores (2555 s, with two design-review runs sharing the machine), above the 30 minutes aimed at. The drift row (24 transients), the 30 mismatch samples of the spread row and the 140 us step transient at ff take most of it.
 
 ## Layout of the repository
 

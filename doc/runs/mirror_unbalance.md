@@ -6,7 +6,7 @@ The PMOS output mirror unit XMP6 of the loop amplifier is drawn 2% wider (W 4.08
 
 | Netlist | freq_mhz |
 |---|---|
-| nominal | 0.97308 |
-| XMP6 2% wide | 0.97304 |
+| nominal | 0.97303 |
+| XMP6 2% wide | 0.97296 |
 
-Frequency shift: -0.005%. An unchopped output mirror would move f by half its error, 1.0%; the mirror units swap at every ramp phase, so the design expects a shift well under 0.2%.
+Frequency shift: -0.007%. An unchopped output mirror would move f by half its error, 1.0%; the mirror units swap at every ramp phase, so the design expects a shift well under 0.2%.

@@ -6,7 +6,7 @@ Both supplies ramp from 0 to 1.8 V in 50 us with EN tied to VDDD through 10 kOhm
 
 | Figure | Value |
 |---|---|
-| READY after the supplies reach 1.62 V | 4.61 us |
-| first CLK_OUT rising edge after READY | 1002 ns |
+| READY after the supplies reach 1.62 V | 5.67 us |
+| first CLK_OUT rising edge after READY | 1025 ns |
 | 13th CLK_RAW edge after BIAS_OK, less READY | -0.5 ns |
 | highest READY before BIAS_OK | 0.040 V |
