@@ -8,9 +8,9 @@ CONFIG := signoff/odeum_wake.toml
 
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: all setup netlists schematics seq test signoff osc lock clean
+.PHONY: all setup netlists schematics seq layouts test signoff osc lock clean
 
-all: netlists seq schematics
+all: netlists seq schematics layouts
 
 # ---- Set-up -------------------------------------------------------------------------
 # The EDA tools and the PDK come with the machine; Debian gives the rest.
@@ -35,12 +35,27 @@ build/%.spice: xschem/%.sch | build
 
 # The generators write their sheets again into build/sch, which sign-off compares
 # with the committed ones.
-GENERATORS := odeum_amp_sch odeum_ramp_latch_sch odeum_bias_sch gen_trim
+GENERATORS := odeum_comp_sch odeum_ota_sch odeum_ramp_latch_sch odeum_bias_sch gen_trim
 
 schematics: | build
 	@mkdir -p build/sch
 	@for generator in $(GENERATORS); do \
 	  SHEET_DIR=build/sch tclsh scripts/$$generator.tcl || exit 1; done
+
+# ---- Layouts ----------------------------------------------------------------------
+# Each script places the kit's devices and draws the wiring of one cell in Magic.
+# The .mag files and the generated device cells land in build/layout.
+
+LAYOUT_CELLS := $(patsubst layout/%.tcl,%,$(wildcard layout/odeum_*.tcl))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layouts: $(LAYOUT_CELLS:%=build/layout/%.mag)
+
+build/layout/%.mag: layout/%.tcl | build
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.magic.log 2>&1 < /dev/null \
+	  || { tail -20 $*.magic.log; exit 1; }
+	@test -f $@ || { echo "$@: the layout script wrote no $*.mag"; tail -20 build/layout/$*.magic.log; exit 1; }
 
 # ---- Sequencer --------------------------------------------------------------------
 

@@ -18,23 +18,6 @@ proc mos {kind name x y width length drain gate source comment} {
         [list D $drain G $gate S $source B $bulk] $comment
 }
 
-proc mim {name x y width length top bottom comment} {
-    place mim $x $y "name=$name model=cap_mim_m3_1 W=$width L=$length MF=1 spiceprefix=X" \
-        [list c0 $top c1 $bottom] $comment
-}
-
-proc wire_load {name x y value net} {
-    place capa $x $y "name=$name value=$value" [list p $net m VSS] "wire-load estimate"
-}
-
-proc sheet_end {cell} {
-    sheet_write [sheet_path $cell]
-}
-
-# Grid helpers: column c, row r.
-proc cx {c} {return [expr {$c * 260}]}
-proc ry {r} {return [expr {$r * 160}]}
-
 # STATIC GATES
 # Each gate takes one grid column, PMOS above NMOS. Sizes come from gate_size.
 set gate_size {wn 0.42 ln 0.15 wp 0.42 lp 0.35}

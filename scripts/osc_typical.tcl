@@ -26,7 +26,7 @@ set xlabel 'time (us)'
 set ylabel 'V'
 set key outside right
 set termoption noenhanced
-set yrange [-0.05:0.5]
+set yrange \[-0.05:0.5\]
 stats '$data' using 1 nooutput
 set xrange \[(STATS_max - 3e-6) * 1e6 : STATS_max * 1e6\]
 plot '$data' using (\$1 * 1e6):2 with lines title 'VA', \\

@@ -83,3 +83,25 @@ proc sheet_path {cell} {
     }
     return [file join $root xschem $cell.sch]
 }
+
+# Common placements of the amplifier, comparator, ramp and latch sheets
+proc port {kind net x y} {
+    sheet_add "C {devices/$kind.sym} $x $y 0 0 {name=p_$net lab=$net}"
+}
+
+proc mim {name x y width length top bottom comment} {
+    place mim $x $y "name=$name model=cap_mim_m3_1 W=$width L=$length MF=1 spiceprefix=X" \
+        [list c0 $top c1 $bottom] $comment
+}
+
+proc wire_load {name x y value net} {
+    place capa $x $y "name=$name value=$value" [list p $net m VSS] "wire-load estimate"
+}
+
+proc sheet_end {cell} {
+    sheet_write [sheet_path $cell]
+}
+
+# Grid helpers: column c, row r.
+proc cx {c} {return [expr {$c * 260}]}
+proc ry {r} {return [expr {$r * 160}]}
