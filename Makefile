@@ -53,6 +53,7 @@ layouts: $(LAYOUT_CELLS:%=build/layout/%.mag)
 
 build/layout/%.mag: layout/%.tcl | build
 	@mkdir -p build/layout
+	rm -f build/layout/$*.mag
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.magic.log 2>&1 < /dev/null \
 	  || { tail -20 $*.magic.log; exit 1; }
 	@test -f $@ || { echo "$@: the layout script wrote no $*.mag"; tail -20 build/layout/$*.magic.log; exit 1; }

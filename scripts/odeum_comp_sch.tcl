@@ -13,8 +13,8 @@ proc mos {kind name x y width length drain gate source bulk comment} {
 }
 
 # SIZES
-set comp_pair_w 2
-set comp_mirror_w 1
+set comp_pair_w 1
+set comp_mirror_w 0.5
 set comp_mirror_l 0.15
 set comp_stage_w 1
 set comp_tail_units 3
@@ -35,10 +35,15 @@ mos pfet MSW [cx 1] [ry 0] 1 0.35 SUPPLY ENB VDD VDD "power-down switch, L for l
 for {set i 1} {$i <= $comp_tail_units} {incr i} {
     mos pfet MT$i [cx [expr {1 + $i}]] [ry -1] 2 4 TAIL PBIAS SUPPLY VDD [expr {$i == 1 ? "tail units, speed at X" : ""}]
 }
-mos pfet M1 [cx 2] [ry 1] $comp_pair_w $comp_pair_l XA INP TAIL TAIL "small pair, low ramp load"
-mos pfet M2 [cx 3] [ry 1] $comp_pair_w $comp_pair_l X INN TAIL TAIL ""
-mos nfet MN1 [cx 2] [ry 2] $comp_mirror_w $comp_mirror_l XA XA VSS VSS "small, low cap at X"
-mos nfet MN2 [cx 3] [ry 2] $comp_mirror_w $comp_mirror_l X XA VSS VSS ""
+# PAIR AND MIRROR, two units a side for common-centroid rows
+mos pfet M1A [cx 2] [ry 1] $comp_pair_w $comp_pair_l XA INP TAIL TAIL "W 2 a side in two units, low ramp load"
+mos pfet M2A [cx 3] [ry 1] $comp_pair_w $comp_pair_l X INN TAIL TAIL ""
+mos pfet M2B [cx 7] [ry 1] $comp_pair_w $comp_pair_l X INN TAIL TAIL ""
+mos pfet M1B [cx 8] [ry 1] $comp_pair_w $comp_pair_l XA INP TAIL TAIL ""
+mos nfet MN1A [cx 2] [ry 2] $comp_mirror_w $comp_mirror_l XA XA VSS VSS "W 1 a side in two units, low cap at X"
+mos nfet MN2A [cx 3] [ry 2] $comp_mirror_w $comp_mirror_l X XA VSS VSS ""
+mos nfet MN2B [cx 7] [ry 2] $comp_mirror_w $comp_mirror_l X XA VSS VSS ""
+mos nfet MN1B [cx 8] [ry 2] $comp_mirror_w $comp_mirror_l XA XA VSS VSS ""
 
 mos pfet MSL [cx 4] [ry 1] 1 0.35 LOAD ENB VDD VDD "own switch, no back path from Y"
 for {set i 1} {$i <= $comp_load_units} {incr i} {
@@ -51,10 +56,5 @@ mos pfet MYP [cx 5] [ry 1] 0.42 0.35 Y EN VDD VDD ""
 
 mos pfet MOP [cx 6] [ry 0] 0.42 $comp_inv_l OUT Y VDD VDD "long inverter, low crowbar"
 mos nfet MON [cx 6] [ry 2] 0.42 $comp_inv_l OUT Y VSS VSS ""
-
-wire_load CW1 [cx 7] [ry 0] 1f TAIL
-wire_load CW2 [cx 7] [ry 1] 1f X
-wire_load CW3 [cx 7] [ry 2] 1f Y
-wire_load CW4 [cx 8] [ry 0] 2f OUT
 sheet_end odeum_comp
 
