@@ -76,23 +76,49 @@ Skill sc pbias_c kill 0 kill_switch
 Skilln nbias_c 0 kill 0 kill_switch
 .model kill_switch sw vt=0.5 vh=0.1 ron=1k roff=1e12
 
+* DETECTOR TRIP SWEEP
+* Six extra diode units on PBIAS hold the current near 0.23 of final, and a series PMOS
+* cuts them off from 30 to 135 us. Its gate follows PBIAS, so the sweep is equally slow
+* at every corner.
+Vd sd 0 {vdd}
+Vden dens 0 pwl(0 0 5u 0 5.01u {vdd})
+Rden dens end 10k
+xd sd 0 end pbias_d pcas_d nbias_d ncas_d ok_d odeum_bias
+xld pbias_d sd pbias_load
+xmd pbias_d sd ud unit_meter
+Vud ud 0 0.5
+Xx1 xn pbias_d sd sd sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+Xx2 xn pbias_d sd sd sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+Xx3 xn pbias_d sd sd sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+Xx4 xn pbias_d sd sd sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+Xx5 xn pbias_d sd sd sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+Xx6 xn pbias_d sd sd sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+Xxs pbias_d xg xn sd sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+Vxg xgs pbias_d pwl(0 -0.3 30u -0.3 135u 0.2)
+Rxg xgs xg 10k
+
 .control
 set num_threads=1
-save v(sa) v(sb) v(ok_a) v(ok_b) v(ok_c) v(pbias_a) v(pcas_a) v(nbias_a) v(ncas_a) v(pc_s) v(nc_s) v(sk_s) i(vcell) i(vua) i(vub) i(vuc) i(vpc) i(vnc)
+save v(sa) v(sb) v(ok_a) v(ok_b) v(ok_c) v(ok_d) v(xd.det) i(vud) v(pbias_a) v(pcas_a) v(nbias_a) v(ncas_a) v(pc_s) v(nc_s) v(sk_s) i(vcell) i(vua) i(vub) i(vuc) i(vpc) i(vnc)
 tran 10n 150u 0 20n
 let ia = abs(i(vua))
 let ib = abs(i(vub))
 let ic = abs(i(vuc))
+let id = abs(i(vud))
 
 * SETTLING: LAST SAMPLE OUTSIDE 10% OF THE FINAL CURRENT
 let tvec = time
 let window = tvec le 148u
 
+* BIAS_OK TIMES ARE TAKEN AS THE LAST SAMPLE BELOW HALF SUPPLY, SO A BIAS_OK THAT
+* NEVER RISES, OR FALLS AGAIN, READS AS A LATE TIME AND NOT AS A MISSING MEASURE
+let half = v(sa)[0] / 2
+
 * EN STEP
 meas tran ia_final find ia at=148u
 let bad_a = (abs(ia / ia_final - 1) gt 0.1) * window
 let settle_a_us = (vecmax(tvec * bad_a) - 20u) * 1e6
-meas tran tok_a when v(ok_a)=0.9 rise=LAST
+let tok_a = vecmax(tvec * (v(ok_a) lt half) * window)
 let ok_a_us = (tok_a - 20u) * 1e6
 
 * SUPPLY RAMP
@@ -100,18 +126,32 @@ meas tran ib_final find ib at=148u
 let bad_b = (abs(ib / ib_final - 1) gt 0.1) * window
 meas tran t162 when v(sb)=1.62 rise=1
 let start_b_us = (vecmax(tvec * bad_b) - t162) * 1e6
-meas tran tok_b when v(ok_b)=0.9 rise=LAST
+let tok_b = vecmax(tvec * (v(ok_b) lt half) * window)
 let ok_b_us = (tok_b - t162) * 1e6
 
 * COLLAPSE AND RESTART
 meas tran ic_final find ic at=148u
 let bad_c = (abs(ic / ic_final - 1) gt 0.1) * window
 let restart_us = (vecmax(tvec * bad_c) - 62u) * 1e6
-meas tran tokc_fall when v(ok_c)=0.9 fall=LAST
-meas tran tokc_rise when v(ok_c)=0.9 rise=LAST
+let low_c = v(ok_c) lt half
+let before = tvec lt 60u
+let after = (tvec ge 60u) * window
+let tokc_on = vecmax(tvec * low_c * before)
+let tokc_rise = vecmax(tvec * low_c * after)
+let tokc_fall = vecmin(tvec * low_c * after + 1 * (1 - low_c * after))
 meas tran ic_dead find ic at=61.9u
+let ok_on_us = tokc_on * 1e6
 let restart_ok_us = (tokc_rise - 62u) * 1e6
 let collapse_ok_drop_us = (tokc_fall - 60u) * 1e6
+
+* DETECTOR TRIP: HIGHEST CURRENT OF THE SWEEP AT WHICH DET STILL READS LOW CURRENT
+meas tran id_final find id at=148u
+meas tran id_sweep find id at=30u
+let sweep = (tvec ge 30u) * window
+let trip_ratio = vecmax(id * (v(xd.det) gt half) * sweep) / id_final
+let sweep_start_ratio = id_sweep / id_final
+let tok_d = vecmax(tvec * (v(ok_d) lt half) * window)
+let ok_sweep_end_us = (148u - tok_d) * 1e6
 let collapse_na = ic_dead * 1e9
 
 * CURRENTS AND LEVELS
@@ -131,6 +171,7 @@ meas tran ib_ok find ib at=tok_b
 let ok_en_ratio = ia_ok / ia_final
 let ok_ramp_ratio = ib_ok / ib_final
 let start_us = max(settle_a_us, start_b_us)
+let ok_us = max(max(ok_a_us, ok_b_us), ok_on_us)
 let bias_ua = run_avg * 1e6
 let pd_na = pd_avg * 1e9
 let iunit_na = ia_final * 1e9
@@ -142,12 +183,17 @@ echo "start_us = $&start_us"
 echo "start_en_us = $&settle_a_us"
 echo "start_ramp_us = $&start_b_us"
 echo "settle_en_us = $&settle_a_us"
+echo "ok_us = $&ok_us"
 echo "ok_en_us = $&ok_a_us"
 echo "ok_ramp_us = $&ok_b_us"
 echo "ok_en_ratio = $&ok_en_ratio"
 echo "ok_ramp_ratio = $&ok_ramp_ratio"
 echo "restart_us = $&restart_us"
+echo "ok_on_us = $&ok_on_us"
 echo "restart_ok_us = $&restart_ok_us"
+echo "trip_ratio = $&trip_ratio"
+echo "sweep_start_ratio = $&sweep_start_ratio"
+echo "ok_sweep_end_us = $&ok_sweep_end_us"
 echo "collapse_ok_drop_us = $&collapse_ok_drop_us"
 echo "collapse_na = $&collapse_na"
 echo "bias_ua = $&bias_ua"

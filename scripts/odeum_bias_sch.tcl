@@ -18,6 +18,7 @@ array set size {
     ncas_l 12
     weak_n 12
     detect_n 4
+    rd_n 6
     rd_l 650
     timer_l 12
     inject_n 4
@@ -112,35 +113,38 @@ if {$size(inject_n) > 0} {
 }
 
 # BIAS_OK DETECTOR
+# The rising trip sits at I R_D = n U_T ln(detect_n), near half the settled current, so
+# a sink mismatch of a few sigma still leaves it well below the settled current.
 set node VDD
-for {set i 0} {$i < 4} {incr i} {
-    set next [expr {$i == 3 ? "RD" : "RD_$i"}]
-    rhp RD_$i [expr {960 + 200 * $i}] $y 1 $size(rd_l) $node $next [expr {$i ? "" : "R_D segment, trip near 0.7 I"}]
+for {set i 0} {$i < $size(rd_n)} {incr i} {
+    set next [expr {$i == $size(rd_n) - 1 ? "RD" : "RD_$i"}]
+    rhp RD_$i [expr {960 + 200 * $i}] $y 1 $size(rd_l) $node $next [expr {$i ? "" : "R_D segment, rising trip near 0.5 I"}]
     set node $next
 }
 for {set i 0} {$i < $size(detect_n)} {incr i} {
     pmos MPD_$i [expr {960 + 200 * $i}] [expr {$y + 200}] 2 4 DET PBIAS RD [expr {$i ? "" : "unit copy, degenerated"}]
 }
-nmos MND 960 [expr {$y + 400}] 1 4 DET NBIAS VSS "unit sink"
+chain nmos MND_A 2 960 [expr {$y + 400}] 1 4 DET NBIAS VSS "unit sink as 2 x 2 units, half the offset"
+chain nmos MND_B 2 1360 [expr {$y + 400}] 1 4 DET NBIAS VSS ""
 # A second sink once BIAS_OK is high gives the detector hysteresis, so that a mismatch
 # which puts the trip point near the final current cannot drop BIAS_OK again.
-nmos MNDH 1160 [expr {$y + 400}] 1 4 DET NBIAS DH "hysteresis sink"
-nmos MNDS 1360 [expr {$y + 400}] 0.42 0.35 DH BIAS_OK VSS ""
-pmos MPO1 1800 $y 0.84 0.35 ARM1 DET VDD ""
-pmos MPO2 1800 [expr {$y + 200}] 0.84 0.35 ARM START ARM1 ""
-nmos MNO1 2040 $y 0.42 0.35 ARM DET VSS ""
-nmos MNO2 2040 [expr {$y + 200}] 0.42 0.35 ARM START VSS "ARM once start-up has ended"
-pmos MPA 1800 [expr {$y + 400}] 0.42 0.35 ARMB ARM VDD ""
-nmos MNA 2040 [expr {$y + 400}] 0.42 0.35 ARMB ARM VSS ""
+nmos MNDH 1760 [expr {$y + 400}] 1 4 DET NBIAS DH "hysteresis sink"
+nmos MNDS 1960 [expr {$y + 400}] 0.42 0.35 DH BIAS_OK VSS ""
+pmos MPO1 2400 $y 0.84 0.35 ARM1 DET VDD ""
+pmos MPO2 2400 [expr {$y + 200}] 0.84 0.35 ARM START ARM1 ""
+nmos MNO1 2640 $y 0.42 0.35 ARM DET VSS ""
+nmos MNO2 2640 [expr {$y + 200}] 0.42 0.35 ARM START VSS "ARM once start-up has ended"
+pmos MPA 2400 [expr {$y + 400}] 0.42 0.35 ARMB ARM VDD ""
+nmos MNA 2640 [expr {$y + 400}] 0.42 0.35 ARMB ARM VSS ""
 
 # SETTLING DELAY
-pmos MPT 2280 $y 2 4 TMR PBIAS VDD "unit current charges CT"
-nmos MNT 2280 [expr {$y + 200}] 0.42 0.35 TMR ARMB VSS "clears CT until ARM"
-mim CT 2520 $y $size(ct_w) 10 TMR VSS "holds BIAS_OK until I has settled"
-pmos MPT1 2280 [expr {$y + 400}] 0.42 $size(timer_l) TMRB TMR VDD "long: little crowbar on the slow edge"
-nmos MNT1 2520 [expr {$y + 400}] 0.42 $size(timer_l) TMRB TMR VSS ""
-pmos MPT2 2280 [expr {$y + 600}] 0.84 0.35 BIAS_OK TMRB VDD ""
-nmos MNT2 2520 [expr {$y + 600}] 0.42 0.35 BIAS_OK TMRB VSS ""
+pmos MPT 2880 $y 2 4 TMR PBIAS VDD "unit current charges CT"
+nmos MNT 2880 [expr {$y + 200}] 0.42 0.35 TMR ARMB VSS "clears CT until ARM"
+mim CT 3120 $y $size(ct_w) 10 TMR VSS "holds BIAS_OK until I has settled"
+pmos MPT1 2880 [expr {$y + 400}] 0.42 $size(timer_l) TMRB TMR VDD "long: little crowbar on the slow edge"
+nmos MNT1 3120 [expr {$y + 400}] 0.42 $size(timer_l) TMRB TMR VSS ""
+pmos MPT2 2880 [expr {$y + 600}] 0.84 0.35 BIAS_OK TMRB VDD ""
+nmos MNT2 3120 [expr {$y + 600}] 0.42 0.35 BIAS_OK TMRB VSS ""
 
 # POWER-DOWN
 set y [expr {$y + 1100}]
