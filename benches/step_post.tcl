@@ -8,8 +8,8 @@ set text [read $handle]
 close $handle
 
 # Step times of benches/step.sp
-set t_up 30e-6
-set t_down 85e-6
+set t_up 14e-6
+set t_down 69e-6
 
 set edges [::odeum::cycles::rising_edges_of_table $text 0.9]
 set up [::odeum::cycles::step_response [::odeum::cycles::window $edges 0 $t_down] $t_up]

@@ -28,7 +28,7 @@ cready ready 0 10f
 .control
 set num_threads=1
 save v(en) v(ready) v(clk_out) v(xmacro.clk_raw) v(xmacro.bias_ok) v(xmacro.en_core) i(vsupply_a) i(vsupply_d)
-tran 2n 45u 0 2n
+tran 2n 40u 0 2n
 
 meas tran t_en when v(en)=0.9 rise=1
 meas tran t_ready when v(ready)=0.9 rise=1
@@ -37,8 +37,8 @@ let ready_us = (t_ready - t_en) * 1e6
 * First clock cycle after ready against ten settled cycles at the end
 meas tran t_first when v(clk_out)=0.9 rise=1
 meas tran t_second when v(clk_out)=0.9 rise=2
-meas tran t_start when v(clk_out)=0.9 rise=1 td=30u
-meas tran t_end when v(clk_out)=0.9 rise=11 td=30u
+meas tran t_start when v(clk_out)=0.9 rise=1 td=25u
+meas tran t_end when v(clk_out)=0.9 rise=11 td=25u
 let f_first = 1 / (t_second - t_first)
 let f_settled = 10 / (t_end - t_start)
 let ferr_pct = 100 * (f_first / f_settled - 1)

@@ -123,6 +123,100 @@ Findings of the second review
      - ota_delay and ota_bal block benches at tt, ss and ff (note "A chopper at the ramp
        phase puts the amplifier delay into the period"); lock rows (osc) at every corner.
 
+Findings of the review of the first circuit
+-------------------------------------------
+
+The first circuit was reviewed once more before the core was drawn, as at a design review
+of a circuit: its benches and records, and the plan for the layout, model, flow and CI
+budget. The table keeps each finding and what covers it now. Where the fix is not built
+yet, the finding stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Lock fails at the codes that trim ss: +1.40% at ss, code 1.
+     - blocking
+     - Not fixed yet. The amplifier with held mirror inputs (attempt 6 of the note "Loop
+       amplifier matching") removed part of the swap charge but missed the lock row at tt.
+     - Own rows for the lock at codes 0 and 63 are not built yet; listed in
+       ``signoff/pending``.
+   * - 2
+     - The amplifier's swap moves charge in proportion to fF of drain capacitance; two
+       4 fF MIMs cancel it for one V_R only.
+     - blocking
+     - Not fixed yet; attempt 6 is recorded with its figures. ota_bal now runs at the
+       loop's operating point (bias, string, ramps, comparators and latch as cells, V_TH
+       held), and the bench of the first circuit stays as ota_bal_sym.
+     - ota_bal and ota_bal_sym block benches (``benches/blocks/odeum_blocks.toml``), tt only
+       so far.
+   * - 3
+     - The trim range has one code to spare at ss.
+     - serious
+     - Not fixed yet (0.85% a code and re-centring on the extracted ramp).
+     - The trim search on 10 mismatch samples at ss and ff is not built yet.
+   * - 4
+     - BIAS_OK is not sized for mismatch.
+     - serious
+     - See ``signoff/pending`` and the note on the BIAS_OK detector under mismatch.
+     - bias_start on 30 samples.
+   * - 5
+     - The planted amplifier fault stops being simulated once the amplifier is drawn.
+     - blocking for CI
+     - The amplifier is not drawn yet, so its fault still changes the simulated view. The
+       layout fault lives in the comparator's layout script.
+     - Faults ota_ci_small (ota_stability) and comp_pair_drain (LVS of odeum_comp).
+   * - 6
+     - The amplifier pair cannot be drawn ABBA at one 0.42/0.5 device a side.
+     - serious
+     - Two units a side in attempt 6, not adopted yet. The comparator pair is two units a
+       side and drawn ABBA with dummies.
+     - comp_function on the extracted comparator; the amplifier layout is pending.
+   * - 7
+     - Block benches probe device currents that extraction renames.
+     - serious
+     - The drawn comparator's bench measures at its ports only.
+     - comp bench (extracted). ramp_k and ota_ac still use the schematic.
+   * - 8
+     - A model fitted to ota_bal cannot agree within 1%.
+     - serious
+     - ota_bal runs at the loop's operating point. The model is not built yet.
+     - ota_bal block bench; model_agreement stands in ``signoff/pending``.
+   * - 9
+     - CI is over its CPU budget.
+     - blocking on a 2-core machine
+     - The osc, drift and step transients start near lock (V_TH from the operating point's
+       V_R), the wake bench ends earlier, and .ci/run prints its CPU time. See the note
+       "CI time".
+     - The CPU time that .ci/run prints, recorded in the README.
+   * - 10
+     - VDDA and VDDD are separate pins with no level shifter.
+     - minor
+     - Not fixed yet.
+     - The pd run with the supplies 0.36 V apart is not run yet.
+   * - 11
+     - The amplifier benches feed V_R through 100 kOhm.
+     - minor
+     - ota_bal feeds V_R from the string cell itself.
+     - ota_bal block bench.
+   * - 12
+     - The leaf schematics are netlists on a grid.
+     - minor
+     - Not fixed yet.
+     - None yet.
+   * - 13
+     - An unmet budget is not on the pending list: 58 dB against 70 dB with the output at
+       0.2 V at ss.
+     - minor
+     - Listed in ``signoff/pending``.
+     - ``ota-dc`` (outside CI).
+
 Results of the runs outside CI
 ------------------------------
 

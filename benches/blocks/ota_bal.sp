@@ -1,76 +1,102 @@
-loop amplifier balance point on the sawtooth
+loop amplifier balance at the loop's operating point
+* The whole core runs open at the amplifier output: V_TH is held by a source, the
+* comparators, latch, ramps, string and bias are the cells themselves. The V_TH at which
+* the amplifier's mean output current is zero is the closed loop's lock point, and the
+* ramp mean there against V_R is the amplifier's balance error.
 
-* SUPPLY AND BIAS
-vsup sup 0 {vdd}
-xpb pbias pbias sup sup sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-ipb pbias 0 100n
-xpc pcas pcas sup sup sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-ipc pcas 0 100n
-xnb nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-inb sup nbias 100n
-* NCAS replica: a 2/2 cascode at 0.2 uA with its source held at 0.11 V
-xnc ncas ncas ncs 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-inc sup ncas 200n
-vncs ncs 0 0.11
+.param code=32
+.param vth_set=0.37
 
-* CONTROLS
+* SUPPLY AND CONTROLS
+vsupply supply 0 {vdd}
+rsupply supply vdda 2
 ven en_src 0 {vdd}
-ren en_src en 1k
-vok ok_src 0 {vdd}
-rok ok_src bias_ok 1k
+ren en_src en_core 10k
+.func code_bit(c, k) {floor(c / pow(2, k)) - 2 * floor(c / pow(2, k + 1))}
+vt0 t0 0 {vdd * code_bit(code, 0)}
+vt1 t1 0 {vdd * code_bit(code, 1)}
+vt2 t2 0 {vdd * code_bit(code, 2)}
+vt3 t3 0 {vdd * code_bit(code, 3)}
+vt4 t4 0 {vdd * code_bit(code, 4)}
+vt5 t5 0 {vdd * code_bit(code, 5)}
 
-* RAMP PHASES
-* Each phase edge leads the sawtooth reset by 1 to 2 ns, with a 1 ns gap between PH and PHB, as the latch drives them.
-vph ph_src 0 pwl(0 {vdd} 498n {vdd} 499n 0 1001n 0 1002n {vdd} 1004n {vdd}) r=0
-rph ph_src ph 1k
-cph ph 0 6f
-vphb phb_src 0 pwl(0 0 499n 0 500n {vdd} 1000n {vdd} 1001n 0 1004n 0) r=0
-rphb phb_src phb 1k
-cphb phb 0 6f
+* CORE WITH V_TH HELD
+xbias vdda 0 en_core pbias pcas nbias ncas bias_ok odeum_bias
+xramp vdda 0 en_core pbias pcas ph phb ir va vb vact odeum_ramp
+xtrim ir 0 t0 t1 t2 t3 t4 t5 vr vdda odeum_trim
+xota vr vact vth vdda 0 en_core bias_ok pbias pcas nbias ncas ph phb odeum_ota
+xcompa va vth set vdda 0 en_core pbias odeum_comp
+xcompb vb vth reset vdda 0 en_core pbias odeum_comp
+xlatch set reset en_core bias_ok ph phb clk_raw vdda 0 odeum_latch
+vhold vth_src 0 {vth_set}
+vsense vth_src vth 0
+cload clk_raw 0 10f
 
-* INPUTS
-.param vr_set=0.19
-vr vr_src 0 {vr_set}
-rr vr_src vr 100k
-cr vr 0 0.2p
-vsaw saw_src 0 pwl(0 0 500n 0.4 502n 0) r=0
-rsaw saw_src vact 1k
-csaw vact 0 0.62p
-
-* OUTPUT HELD AT V_TH
-vout vth 0 0.4
-
-xdut vr vact vth sup 0 en bias_ok pbias pcas nbias ncas ph phb odeum_ota
+* WIRE LOADS, as in odeum_core
+cw_pbias pbias 0 10f
+cw_pcas pcas 0 8f
+cw_ncas ncas 0 4f
+cw_nbias nbias 0 4f
+cw_ir ir 0 5f
+cw_vr vr 0 5f
+cw_vact vact 0 6f
+cw_va va 0 4f
+cw_vb vb 0 4f
+cw_set set 0 3f
+cw_reset reset 0 3f
+cw_ph ph 0 6f
+cw_phb phb 0 6f
+cw_clk clk_raw 0 10f
+cw_bias_ok bias_ok 0 10f
 
 .control
 set num_threads=1
-save v(vact) v(vr) v(vr_src) i(vout)
-tran 0.5n 3.012u
-meas tran i_low avg i(vout) from=2.008u to=3.012u
-meas tran saw_mean avg v(vact) from=2.008u to=3.012u
-meas tran vr_low avg v(vr) from=2.008u to=3.012u
-meas tran vr_source avg v(vr_src) from=2.008u to=3.012u
-let vr_shift_uv = (vr_low - vr_source) * 1e6
-echo "vr_shift_uv = $&vr_shift_uv"
-set i_first = "$&i_low"
-set v_first = "$&vr_low"
-set saw_avg = "$&saw_mean"
-alterparam vr_set=0.21
+save v(clk_raw) v(vact) v(vr) i(vsense)
+
+* First point: V_TH from the string voltage of a short run
+tran 2n 14u 0 2n
+meas tran t_start when v(clk_raw)=0.9 rise=1 td=8u
+meas tran t_end when v(clk_raw)=0.9 rise=5 td=8u
+meas tran vr_first avg v(vr) from=t_start to=t_end
+let vth_a = 1.85 * vr_first
+set vth_a_value = $&vth_a
+alterparam vth_set = $vth_a_value
 reset
-save v(vact) v(vr) i(vout)
-tran 0.5n 3.012u
-meas tran i_high avg i(vout) from=2.008u to=3.012u
-meas tran vr_high avg v(vr) from=2.008u to=3.012u
-let v_balance = $v_first - $i_first * (vr_high - $v_first) / (i_high - $i_first)
-let bal_err_pct = 100 * (v_balance - $saw_avg) / $saw_avg
-let iout_low_na = $i_first * 1e9
-let iout_high_na = i_high * 1e9
-let v_balance_mv = v_balance * 1e3
-let saw_mean_mv = $saw_avg * 1e3
-echo "iout_low_na = $&iout_low_na"
-echo "iout_high_na = $&iout_high_na"
-echo "v_balance_mv = $&v_balance_mv"
-echo "saw_mean_mv = $&saw_mean_mv"
-echo "bal_err_pct = $&bal_err_pct"
+save v(clk_raw) v(vact) v(vr) i(vsense)
+tran 2n 14u 0 2n
+meas tran t_start when v(clk_raw)=0.9 rise=1 td=8u
+meas tran t_end when v(clk_raw)=0.9 rise=5 td=8u
+meas tran i_a avg i(vsense) from=t_start to=t_end
+meas tran vact_a avg v(vact) from=t_start to=t_end
+meas tran vr_a avg v(vr) from=t_start to=t_end
+set i_a_value = $&i_a
+let err_first = vact_a / vr_a - 1
+set err_a_value = $&err_first
+let vth_b = 1.02 * $vth_a_value
+set vth_b_value = $&vth_b
+
+* Second point 2% higher
+alterparam vth_set = $vth_b_value
+reset
+save v(clk_raw) v(vact) v(vr) i(vsense)
+tran 2n 14u 0 2n
+meas tran t_start when v(clk_raw)=0.9 rise=1 td=8u
+meas tran t_end when v(clk_raw)=0.9 rise=5 td=8u
+meas tran i_b avg i(vsense) from=t_start to=t_end
+meas tran vact_b avg v(vact) from=t_start to=t_end
+meas tran vr_b avg v(vr) from=t_start to=t_end
+
+* Lock metric at the zero of the mean output current
+let ia = $i_a_value
+let ib = i_b
+let share = ia / (ia - ib)
+let err_a = $err_a_value
+let err_b = vact_b / vr_b - 1
+let bal_err_pct = 100 * (err_a + share * (err_b - err_a))
+let vth_lock = $vth_a_value + share * ($vth_b_value - $vth_a_value)
+let vr_mv = 1000 * vr_b
+let ia_na = 1e9 * ia
+let ib_na = 1e9 * ib
+print bal_err_pct vth_lock vr_mv share ia_na ib_na
 .endc
 .end

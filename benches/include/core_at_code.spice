@@ -1,7 +1,7 @@
 * SUPPLY AND CONTROLS
 vsupply supply 0 {vdd}
 rsupply supply vdda 2
-ven en_src 0 pwl(0 0 100n 0 110n {vdd})
+ven en_src 0 pwl(0 {en_start} {t_en} {en_start} {t_en + 10n} {vdd})
 ren en_src en_core 10k
 * Trim code, T5 the most significant bit, stepped by step_codes between t_up and t_down
 .func code_bit(c, k) {floor(c / pow(2, k)) - 2 * floor(c / pow(2, k + 1))}

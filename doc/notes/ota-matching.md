@@ -34,3 +34,48 @@ Every figure is from a schematic netlist of the loop amplifier with its wire-loa
 ## Status
 
 Attempt 5 replaces the first cut. Its spread is 0.271% over 30 samples at tt, and its systematic error is -0.13%, +0.53% and -0.54% at tt, ss and ff, so the corners still sit outside +/-0.3%. V_R moves by +153 to +216 uV through the 100 kOhm source. The open items are the drain capacitance to ground and to the own gate, which sets the ss to ff spread, and the running current.
+
+## Attempt 6: held mirror inputs
+
+The 4 fF cross capacitors cancel the swap charge for one V_R and one corner pair only, so we tried to remove the charge at its cause. Each mirror input became a flipped follower: the pair drains land on F1 and F2, the sources of MF1 and MF2 (nfet 12/0.3, gate on NCAS), which carry only a 50 nA feed current into the mirror gates A1 and A2. F then sits a fixed V_GS below NCAS whatever the pair current, so both drains see one voltage across the swap and the cross capacitors go. The pair became two 0.42/0.5 units a side, and the feed sources swap under cascodes like the mirror units. The generator change is kept in doc/notes/attempts/ota-held-inputs.patch.
+
+| Run (schematic, tt) | Attempt 5 | Attempt 6 |
+|---|---|---|
+| ota_bal_sym (bench bias, 500 ns sawtooth, output at 0.4 V) | -0.13% | -0.84% |
+| as above, pair chopper held | not run | -0.41% |
+| as above, mirror and feed swaps held | not run | -0.83% |
+| as above, every switch held | not run | -0.35% |
+| ota_bal at the loop's operating point, code 32 | see below | +1.19% (ramp mean above V_R) |
+| osc, code 32 | 0.9730 MHz, lock +0.76%, 4.10 uA | 0.9753 MHz, lock +1.25%, 4.44 uA |
+
+- The held inputs work as meant at the swap. F1 and F2 agree within 2 mV when the chopper switches, and the pair chopper's share of the error fell from about -1.0% (attempt 2) to -0.43%.
+- The feed current is too small for a current step. When the ramp resets, the full tail current lands on F2 at once and A2 can only rise at 50 nA into about 66 fF of mirror gates, so F2 rises by up to 0.17 V for about 80 ns. In the loop the chopper switches while VACT discharges, so this excursion is carried across the swap and brings part of the drain charge back.
+- With MF at W/L 8 the input cascodes MN1C and MN2C sat 0.067 V above their sources, below four U_T, and the mirror positions no longer matched. W/L 40 raised the margin to 0.095 V and moved the error by only 0.09%.
+- With every switch held the error is -0.35%, which the chopper cannot remove because it comes from the positions (cascode drains at F, OUT and PD) rather than from the devices. The bottom units sit at V_DS of about 0.11 V, four U_T, where a few mV between positions moves the ratio by tenths of a percent.
+- The lock rows fail at tt with this attempt (+1.25% against 1%), so attempt 5 stays in the design.
+
+The next attempt needs a faster held input (more feed current, or a class-AB pull on A) and more V_DS on the bottom units, which competes with the sink's headroom at the lowest V_TH. The lock figure itself must also be checked against what sets the frequency. Between attempt 5 and attempt 6 the lock figure rose by 0.49% while f rose by 0.24%, so the mean of VACT against V_R is not the frequency error. The runs that tie it to k / (4 R_T C) at every corner and at codes 0 and 63 are not run yet.
+
+## Attempts 7 and 8: what the remaining error follows
+
+The runs below vary attempt 6 on ota_bal_sym (schematic, tt, bench bias, output at 0.4 V). Each changes one thing in a copy of the netlist or the bench.
+
+| Change | bal_err |
+|---|---|
+| attempt 6 as above | -0.84% |
+| drain chopper make before break (CAB/CBB), so the pair drains never float (attempt 7) | -0.88% |
+| PMOS output cascodes at L 4 | -0.97% |
+| PMOS and NMOS cascodes at L 4 | -0.99% |
+| bottom units at 0.16 V and 0.21 V of V_DS (NCAS replica in the bench) | -0.75%, -0.73% |
+| feed current three times larger | -0.92% |
+| sawtooth period doubled | -0.55% |
+| chopper 5 ns after the sawtooth reset starts, in place of 1 to 2 ns before | +3.04% |
+| VA and VB on their own chopper inputs, so the pair keeps its state across the swap (attempt 8) | -1.44% |
+| attempt 8 with the chopper 5 ns after the reset starts | +3.06% |
+| attempt 8 with the mirror and feed swaps held | -1.33% |
+
+- About -0.45% scales with the period, so it is a charge at each swap, and about -0.35% does not.
+- The swap's timing against the reset moves the error by about 4% for 6.5 ns, in attempt 6 and in attempt 8 alike. In the loop that timing is set by gate delays in the latch, the ramp cell and the chopper drivers, which move with the corner. The current at the pair output integrates to the same charge across the switching glitch itself (within 0.01 fC), so the charge is not injected by the switches. It is carried by the current step that lands on F1 and F2 around the swap.
+- Neither the cascode quality nor the bottom units' V_DS nor the feed current is the cause.
+
+The next attempt has to fix the order and spacing of the reset and the swap by construction (one edge, with the swap a defined time before the ramp reset at every corner), and then remove the charge of the current step at the held inputs. Until then attempt 5 stays in the design and the lock rows at codes 0 and 63 are not built.
