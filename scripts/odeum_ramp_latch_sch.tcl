@@ -4,6 +4,10 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 
+# Ramp capacitor unit, W = L in um. layout/odeum_ramp.tcl draws the same unit; both
+# change together when C is re-centred on the extracted core.
+set ramp_unit 12.4
+
 source [file join $root scripts xschem_sheet.tcl]
 
 proc mos {kind name x y width length drain gate source comment} {
@@ -71,6 +75,8 @@ for {set copy 0} {$copy < 8} {incr copy} {
 # The string and ramp sources are one long device each, drawn as two L 20 segments
 # because the pfet models end at L 20. They run deep in strong inversion (gm/I near 5)
 # so that the pair matches with few um2, and need no cascode at L 40.
+# The two segments of each source and of the PK diode are already the units of a
+# common centroid (K0 S0 R0 over R1 S1 K1 in the layout), so they are not split.
 foreach {side drain} {K PK S IR R STEER} {
     set width [expr {$side eq "K" ? 6.3 : 4}]
     set comment [dict get {K "reference, 800 nA at 6.3/40" S "string, 0.5 uA, k sigma 0.32%" R "ramp, matched to string"} $side]
@@ -111,21 +117,14 @@ inv UDB2 7 7 SEL_B1 SEL_B $slow
 mos nfet MXA [cx 8] [ry 7] 0.5 0.15 VA SEL_A VACT "select, small injection"
 mos nfet MXB [cx 9] [ry 7] 0.5 0.15 VB SEL_B VACT ""
 
-# Ramp capacitors, two units a side for a common-centroid pair
-mim CA0 [cx 0] [ry 10] 12.4 12.4 VA VSS "2 x 154 um2: C about 0.62 pF"
-mim CA1 [cx 1] [ry 10] 12.4 12.4 VA VSS ""
-mim CB0 [cx 2] [ry 10] 12.4 12.4 VB VSS ""
-mim CB1 [cx 3] [ry 10] 12.4 12.4 VB VSS ""
-
-wire_load CW1 [cx 5] [ry 10] 3f STEER
-wire_load CW2 [cx 6] [ry 10] 10f PK
-wire_load CW3 [cx 7] [ry 10] 2f NK
-wire_load CW4 [cx 8] [ry 10] 2f SEL_A
-wire_load CW5 [cx 9] [ry 10] 2f SEL_B
-wire_load CW6 [cx 5] [ry 12] 2f RST_A
-wire_load CW7 [cx 6] [ry 12] 2f RST_B
-wire_load CW8 [cx 7] [ry 12] 2f CHG_A
-wire_load CW9 [cx 8] [ry 12] 2f CHG_B
+# Ramp capacitors
+# Two units a side, drawn in one row A B B A, which is already a common centroid, so
+# the units are not split. The cell is drawn, so its wire-load estimates are gone:
+# LVS refuses ideal capacitors and extraction now gives the wiring.
+mim CA0 [cx 0] [ry 10] $ramp_unit $ramp_unit VA VSS "2 x 154 um2: C about 0.62 pF"
+mim CA1 [cx 1] [ry 10] $ramp_unit $ramp_unit VA VSS ""
+mim CB0 [cx 2] [ry 10] $ramp_unit $ramp_unit VB VSS ""
+mim CB1 [cx 3] [ry 10] $ramp_unit $ramp_unit VB VSS ""
 sheet_end odeum_ramp
 
 # ============================================================================
