@@ -97,5 +97,27 @@ design-review-runs: $(REVIEW_RUNS)
 $(REVIEW_RUNS): setup all
 	tclsh scripts/record_run.tcl $(subst -,_,$@)
 
+# Crossings of the specification's ranges, the wake bench at the ends of the trim range
+# and on mismatch samples, and the trim search on mismatch samples. Each writes doc/runs.
+CROSSINGS := ss-cold-low ff-hot-low ss-rc-low ff-rc-high
+WAKE_CODES := tt-code0 tt-code63 ss-code0 ss-code63 ff-code0 ff-code63
+
+.PHONY: crossings wake-codes wake-samples trim-samples
+crossings: $(CROSSINGS:%=crossing-%)
+wake-codes: $(WAKE_CODES:%=wake-%)
+trim-samples: trim-samples-ss trim-samples-ff
+
+crossing-%: setup all
+	tclsh scripts/record_run.tcl crossing $(subst -,_,$*)
+
+wake-%: setup all
+	tclsh scripts/record_run.tcl wake_code $(subst -code, ,$*)
+
+wake-samples: setup all
+	tclsh scripts/record_run.tcl wake_samples
+
+trim-samples-%: setup all
+	tclsh scripts/record_run.tcl trim_samples $*
+
 clean:
 	rm -rf build spec

@@ -12,13 +12,20 @@ rsupply_d supply_d vddd 2
 * CONTROLS
 ven en_src 0 pwl(0 0 1u 0 1.01u {vdd})
 ren en_src en 10k
-vt5 t5_src 0 {vdd}
+.param code=32
+.func code_bit(c, k) {floor(c / pow(2, k)) - 2 * floor(c / pow(2, k + 1))}
+vt0 t0_src 0 {vdd * code_bit(code, 0)}
+rt0 t0_src t0 10k
+vt1 t1_src 0 {vdd * code_bit(code, 1)}
+rt1 t1_src t1 10k
+vt2 t2_src 0 {vdd * code_bit(code, 2)}
+rt2 t2_src t2 10k
+vt3 t3_src 0 {vdd * code_bit(code, 3)}
+rt3 t3_src t3 10k
+vt4 t4_src 0 {vdd * code_bit(code, 4)}
+rt4 t4_src t4 10k
+vt5 t5_src 0 {vdd * code_bit(code, 5)}
 rt5 t5_src t5 10k
-rt0 t0 0 10k
-rt1 t1 0 10k
-rt2 t2 0 10k
-rt3 t3 0 10k
-rt4 t4 0 10k
 
 xmacro vdda vddd 0 en t0 t1 t2 t3 t4 t5 clk_out ready odeum_wake
 * Clock and ready loads in the microcontroller

@@ -14,14 +14,20 @@ proc read_text {path} {
   return $text
 }
 
-# One bench at one corner; returns the run's log text
+# One bench at one corner; returns the run's log text. Runs that go side by side
+# need their own folders, given as -out FOLDER.
 proc simulate {config bench corner args} {
   set name [file rootname [file tail $config]]
-  if {[catch {exec signoff sim $config $bench --corner $corner --samples 0 {*}$args 2>@1} output]} {
+  set out [file join build signoff $name.sim.$bench]
+  if {[lindex $args 0] eq "-out"} {
+    set out [lindex $args 1]
+    set args [lrange $args 2 end]
+  }
+  if {[catch {exec signoff sim $config $bench --corner $corner --samples 0 --out $out {*}$args 2>@1} output]} {
     error "signoff sim $bench at $corner failed: $output"
   }
   # A run with --at parameters has them in its folder name
-  set logs [glob -nocomplain [file join build signoff $name.sim.$bench spec $bench $corner* run.log]]
+  set logs [glob -nocomplain [file join $out spec $bench $corner* run.log]]
   if {[llength $logs] != 1} { error "expected one run log of $bench at $corner, found [llength $logs]:\n$output" }
   return [read_text [lindex $logs 0]]
 }
@@ -33,7 +39,7 @@ proc record {run corner lines} {
   set handle [open [file join doc runs $run.md] w]
   puts $handle "# $run"
   puts $handle ""
-  puts $handle "Recorded by `make [string map {_ -} $run]` (scripts/record_run.tcl), schematic netlists, corner $corner."
+  puts $handle "Recorded by `make [string map {_ -} $run]` (scripts/record_run.tcl), corner $corner, with the ramp cell extracted and the other cells on their schematics."
   puts $handle ""
   puts $handle [join $lines \n]
   close $handle
@@ -113,6 +119,85 @@ switch -- $run {
       lappend lines "| $label | [format %.3f [figure $text $name]] uA |"
     }
     record $run tt $lines
+  }
+  crossing {
+    # One crossing corner of benches/runs/odeum_runs.toml: each block's shortest bench,
+    # the trim search and osc at middle code and at the code that trims the case
+    set corner [lindex $argv 1]
+    set out [file join build runs crossing_$corner]
+    set trim [simulate $config trim $corner -out $out/trim]
+    set code [figure $trim best_code]
+    set middle [simulate $config osc $corner -out $out/osc]
+    set trimmed [simulate $config osc $corner -out $out/osc_code --at code=$code]
+    set bias [simulate $config bias_start $corner -out $out/bias]
+    set amplifier [simulate $config ota_ac $corner -out $out/ota]
+    set comparator [simulate $config comp $corner -out $out/comp]
+    set ramp [simulate $config ramp $corner -out $out/ramp]
+    set string [simulate $config trim_dc $corner -out $out/trim_dc]
+    set latch [simulate $config latch_seq $corner -out $out/latch]
+    set run crossing_$corner
+    record $run $corner [list \
+      "| Bench | Figure | Value | Limit |" "|---|---|---|---|" \
+      "| trim | best code, frequency | $code, [format %.4f [figure $trim freq_best_mhz]] MHz | 2 to 61, 0.995 to 1.005 MHz |" \
+      "| osc, code 32 | freq_mhz, lock_pct | [format %.4f [figure $middle freq_mhz]] MHz, [format %+.2f [figure $middle lock_pct]]% | 0.70 to 1.45 MHz, +/-1% |" \
+      "| osc, code $code | freq_mhz, lock_pct | [format %.4f [figure $trimmed freq_mhz]] MHz, [format %+.2f [figure $trimmed lock_pct]]% | +/-1% |" \
+      "| bias_start | start_us, ok_us | [format %.2f [figure $bias start_us]] us, [format %.2f [figure $bias ok_us]] us | 5 us |" \
+      "| ota_ac | pm_deg | [format %.1f [figure $amplifier pm_deg]] deg | 60 deg |" \
+      "| comp | delay_ns | [format %.1f [figure $comparator delay_ns]] ns | 100 ns |" \
+      "| ramp | droop_pct | [format %+.2f [figure $ramp droop_pct]]% | +/-1% |" \
+      "| trim_dc | step_pct | [format %.3f [figure $string step_pct]]% | |" \
+      "| latch_seq | failures | [format %.0f [figure $latch failures]] | 0 |"]
+  }
+  wake_code {
+    # The wake bench at code 0 or 63 at one corner
+    lassign [lrange $argv 1 2] corner code
+    set text [simulate $config wake $corner -out [file join build runs wake_$corner\_$code] --at code=$code]
+    record wake_${corner}_code$code $corner [list \
+      "| Figure | Value | Limit |" "|---|---|---|" \
+      "| ready_us | [format %.2f [figure $text ready_us]] us | 25 us |" \
+      "| ferr_pct | [format %+.3f [figure $text ferr_pct]]% | +/-1% |" \
+      "| f_settled_mhz | [format %.4f [figure $text f_settled_mhz]] MHz | |"]
+  }
+  wake_samples {
+    # The wake bench on the 30 fixed-seed mismatch samples at tt
+    set out [file join build runs wake_samples]
+    if {[catch {exec signoff sim $config wake --corner tt --samples 30 --out $out 2>@1} output]} {
+      error "signoff sim wake on 30 samples failed: $output"
+    }
+    set lines [list "| Sample | ready_us | ferr_pct |" "|---|---|---|"]
+    set worst_ready 0.0
+    set worst_error 0.0
+    set logs [lsort -dictionary [glob -nocomplain [file join $out spec wake tt_sample_* run.log]]]
+    if {[llength $logs] != 30} { error "expected 30 sample logs, found [llength $logs]" }
+    foreach log $logs {
+      set text [read_text $log]
+      set ready [figure $text ready_us]
+      set error [figure $text ferr_pct]
+      set worst_ready [expr {max($worst_ready, $ready)}]
+      set worst_error [expr {max($worst_error, abs($error))}]
+      lappend lines "| [lindex [split [file tail [file dirname $log]] _] end] | [format %.2f $ready] | [format %+.3f $error] |"
+    }
+    record $run tt [concat [list "Latest ready_us [format %.2f $worst_ready] us (limit 25 us), largest ferr_pct [format %.3f $worst_error]% (limit 1%)." ""] $lines]
+  }
+  trim_samples {
+    # The trim search on 10 fixed-seed mismatch samples at one corner
+    set corner [lindex $argv 1]
+    set out [file join build runs trim_samples_$corner]
+    if {[catch {exec signoff sim $config trim --corner $corner --samples 10 --out $out 2>@1} output]} {
+      error "signoff sim trim on 10 samples at $corner failed: $output"
+    }
+    set lines [list "| Sample | best code | freq_best_mhz | within 0.995 to 1.005 MHz |" "|---|---|---|---|"]
+    set logs [lsort -dictionary [glob -nocomplain [file join $out spec trim ${corner}_sample_* run.log]]]
+    if {[llength $logs] != 10} { error "expected 10 sample logs, found [llength $logs]" }
+    set reached 0
+    foreach log $logs {
+      set text [read_text $log]
+      set frequency [figure $text freq_best_mhz]
+      set inside [expr {$frequency >= 0.995 && $frequency <= 1.005}]
+      incr reached $inside
+      lappend lines "| [lindex [split [file tail [file dirname $log]] _] end] | [format %.0f [figure $text best_code]] | [format %.4f $frequency] | [expr {$inside ? "yes" : "no"}] |"
+    }
+    record trim_samples_$corner $corner [concat [list "$reached of 10 samples reach 0.995 to 1.005 MHz." ""] $lines]
   }
   default { error "unknown run: $run" }
 }
