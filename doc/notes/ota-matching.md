@@ -45,7 +45,7 @@ The 4 fF cross capacitors cancel the swap charge for one V_R and one corner pair
 | as above, pair chopper held | not run | -0.41% |
 | as above, mirror and feed swaps held | not run | -0.83% |
 | as above, every switch held | not run | -0.35% |
-| ota_bal at the loop's operating point, code 32 | see below | +1.19% (ramp mean above V_R) |
+| ota_bal at the loop's operating point, code 32 | +0.72% | +1.19% |
 | osc, code 32 | 0.9730 MHz, lock +0.76%, 4.10 uA | 0.9753 MHz, lock +1.25%, 4.44 uA |
 
 - The held inputs work as meant at the swap. F1 and F2 agree within 2 mV when the chopper switches, and the pair chopper's share of the error fell from about -1.0% (attempt 2) to -0.43%.
