@@ -1,5 +1,5 @@
 # Ramp capacitor unit, W = L in um, as in scripts/odeum_ramp_latch_sch.tcl
-set ramp_unit 12.1
+set ramp_unit 12.4
 
 set cell odeum_ramp
 

@@ -4,7 +4,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 
 # STRING
-set r_code29 381.3e3         ;# tap 29 to VSS, retuned for 1.000 MHz at code 29
+set r_code29 363.2e3         ;# tap 29 to VSS, 1.000 MHz near code 29 with the ramp cell extracted
 set ratio 1.0096           ;# geometric step a code, 0.85% a code measured
 set width 2                ;# res_high_po width in um
 set base_devices 8         ;# devices in series below tap 0

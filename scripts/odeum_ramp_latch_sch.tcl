@@ -6,7 +6,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 
 # Ramp capacitor unit, W = L in um. layout/odeum_ramp.tcl draws the same unit; both
 # change together when C is re-centred on the extracted core.
-set ramp_unit 12.1
+set ramp_unit 12.4
 
 source [file join $root scripts xschem_sheet.tcl]
 
@@ -121,7 +121,7 @@ mos nfet MXB [cx 9] [ry 7] 0.5 0.15 VB SEL_B VACT ""
 # Two units a side, drawn in one row A B B A, which is already a common centroid, so
 # the units are not split. The cell is drawn, so its wire-load estimates are gone:
 # LVS refuses ideal capacitors and extraction now gives the wiring.
-mim CA0 [cx 0] [ry 10] $ramp_unit $ramp_unit VA VSS "2 x 146 um2, re-centred on the extracted cell"
+mim CA0 [cx 0] [ry 10] $ramp_unit $ramp_unit VA VSS "2 x 154 um2: C about 0.62 pF"
 mim CA1 [cx 1] [ry 10] $ramp_unit $ramp_unit VA VSS ""
 mim CB0 [cx 2] [ry 10] $ramp_unit $ramp_unit VB VSS ""
 mim CB1 [cx 3] [ry 10] $ramp_unit $ramp_unit VB VSS ""

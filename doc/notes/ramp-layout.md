@@ -17,3 +17,10 @@ The first floorplan put the NMOS mirror row between the PMOS and NMOS logic rows
 - With the bias cell in the bench, PK needed about 11 us after EN to settle at ss, and a ramp measured at 9 us read 1.2% where the settled one reads 0.07% (ramp bench with the schematic cells and the extracted ramp cell, ss).
 - The select hand-over to VACT comes later on the drawn cell (SEL_A carries 13 fF in place of 2 fF), at about 0.03 V on a tt ramp, so the slopes are taken over 20 mV bands centred on 0.05 V and on the peak.
 - A configuration that lists odeum_bias, odeum_trim, odeum_ota, odeum_comp and odeum_latch without layouts fails the row as met on the schematic. The bench therefore builds those loads from kit devices with the cells' sizes.
+
+## The select hand-over lands on the ramp
+
+With the unit shrunk to 12.1 um to re-centre the frequency on the extracted cell, ramp_function failed at ff: -4.55% on VA against +0.16% on VB (ramp bench, extracted).
+
+- Cause: the extracted select nets carry 7 to 19 fF against the 2 fF of the old estimates, so VACT joins the new ramp late, near 0.03 V at tt. The discharged VACT then takes charge from the ramp, which kinks VA between 0.02 and 0.05 V. With the faster ramp of the smaller unit, the kink fell inside the 0.04 to 0.06 V band where the bench takes the slope near reset.
+- Fix for now: the unit stays at 12.4 um and the frequency is re-centred by the string (tap 29 at 363.2 kOhm in place of 381.3 kOhm). The late hand-over itself is not mended. It moves charge at every swap, so it belongs with the amplifier rework, which has to fix the order and spacing of the swap and the reset.
