@@ -17,7 +17,7 @@ set device_types {
     inv_p       pfet 0.42 1    down {129 -6  78  -70  165}
     pair        pfet 1    0.5  up   {79  -136 64  128  115}
     pull        nfet 0.42 0.15 up   {44  -73  11  66   80}
-    mirror      nfet 0.5  0.15 up   {44  -81  19  74   80}
+    mirror      nfet 1    0.15 up   {44  -131 69  124  80}
     stage       nfet 1    0.15 up   {44  -131 69  124  80}
     inv_n       nfet 0.42 1    up   {129 -73  11  66   165}
 }

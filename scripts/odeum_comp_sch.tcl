@@ -14,7 +14,7 @@ proc mos {kind name x y width length drain gate source bulk comment} {
 
 # SIZES
 set comp_pair_w 1
-set comp_mirror_w 0.5
+set comp_mirror_w 1
 set comp_mirror_l 0.15
 set comp_stage_w 1
 set comp_tail_units 3
@@ -40,7 +40,7 @@ mos pfet M1A [cx 2] [ry 1] $comp_pair_w $comp_pair_l XA INP TAIL TAIL "W 2 a sid
 mos pfet M2A [cx 3] [ry 1] $comp_pair_w $comp_pair_l X INN TAIL TAIL ""
 mos pfet M2B [cx 7] [ry 1] $comp_pair_w $comp_pair_l X INN TAIL TAIL ""
 mos pfet M1B [cx 8] [ry 1] $comp_pair_w $comp_pair_l XA INP TAIL TAIL ""
-mos nfet MN1A [cx 2] [ry 2] $comp_mirror_w $comp_mirror_l XA XA VSS VSS "W 1 a side in two units, low cap at X"
+mos nfet MN1A [cx 2] [ry 2] $comp_mirror_w $comp_mirror_l XA XA VSS VSS "two units of W 1 a side, offset against ramp spread"
 mos nfet MN2A [cx 3] [ry 2] $comp_mirror_w $comp_mirror_l X XA VSS VSS ""
 mos nfet MN2B [cx 7] [ry 2] $comp_mirror_w $comp_mirror_l X XA VSS VSS ""
 mos nfet MN1B [cx 8] [ry 2] $comp_mirror_w $comp_mirror_l XA XA VSS VSS ""

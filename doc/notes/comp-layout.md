@@ -18,3 +18,10 @@ The first extracted cell took 150 ns from the crossing to the output at tt, agai
 
 - Cause: two via pads of one net sat 0.1 um apart on a tap rail or a track that was narrower than the pads. The notch between them counts as m1 or m2 spacing in both decks.
 - Fix: rails and tracks are drawn as high as the via pads.
+
+## Spread with the split mirror
+
+With the comparator drawn (pair in two W 1 units a side, mirror in two W 0.5 units a side, no wire-load estimates), the macro's untrimmed spread rose to 1.03% sigma/mean over the 30 samples (osc on 30 samples, ramp extracted, comparator schematic), against 1%. The first circuit read 0.48%, and the same configuration with the first circuit's comparator read 0.71% over 24 samples.
+
+- Cause: the comparator's offset and delay differ between the A and B comparators, and the loop amplifier's balance moves with the timing of each ramp's swap (note "Loop amplifier matching", attempts 7 and 8), so comparator mismatch reaches f. The W 0.5 mirror units carry the largest offset of the cell.
+- Fix: the mirror units are W 1 (twice the area), which halves their offset variance. The spread is 0.65% over the 30 samples (same run). The extracted delay rises to 69.0, 97.9 and 50.5 ns at tt, ss and ff (comp bench), so ss keeps only 2% of margin against 100 ns. The lasting fix is an amplifier whose balance does not depend on the swap timing.
