@@ -208,5 +208,8 @@ echo "nbias_v = $&nbias_v"
 echo "ncas_v = $&ncas_v"
 echo "ncas_drain_v = $&ncas_drain_v"
 echo "ncas_err_pct = $&ncas_err_pct"
+
+* CPU time of this run, summed by bench in CI
+rusage
 .endc
 .end

@@ -67,5 +67,8 @@ let delay_high = (t_out_high - t_cross_high) * 1e9
 let delay_ns = 0.5 * (delay_low + delay_high + abs(delay_low - delay_high))
 print delay_low delay_high
 echo "delay_ns = $&delay_ns"
+
+* CPU time of this run, summed by bench in CI
+rusage
 .endc
 .end

@@ -47,5 +47,8 @@ let drift_pct = 100 * ($freq_condition_value / freq_reference - 1)
 let freq_condition_mhz = $freq_condition_value / 1e6
 let freq_reference_mhz = freq_reference / 1e6
 print drift_pct freq_condition_mhz freq_reference_mhz
+
+* CPU time of this run, summed by bench in CI
+rusage
 .endc
 .end

@@ -90,5 +90,8 @@ let gain_db = 20 * log10($gain_value)
 let i_ramp_ua = $i_ramp_value * 1e6
 let c_ramp_pf = $c_value * 1e12
 print v_r vn_comp_uv gain_db i_ramp_ua c_ramp_pf
+
+* CPU time of this run, summed by bench in CI
+rusage
 .endc
 .end

@@ -36,5 +36,8 @@ print freq_mhz lock_pct idd_ua
 linearize v(xcore.va) v(xcore.vb) v(xcore.vth) v(xcore.vr) v(clk_raw)
 set wr_singlescale
 wrdata osc_wave.txt v(xcore.va) v(xcore.vb) v(xcore.vth) v(xcore.vr) v(clk_raw)
+
+* CPU time of this run, summed by bench in CI
+rusage
 .endc
 .end

@@ -99,5 +99,8 @@ let loop = -v(vth) / v(vinn)
 let loop_db = db(loop)
 meas ac a0_op find loop_db at=0.01
 echo "a0_op_db = $&a0_op"
+
+* CPU time of this run, summed by bench in CI
+rusage
 .endc
 .end

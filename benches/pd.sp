@@ -36,5 +36,8 @@ let off_after_en_ns = (t_off - 30u) * 1e9
 meas tran ipd avg i(vsupply_a) from=40u to=50u
 let ipd_na = -ipd * 1e9
 print off_after_en_ns ipd_na
+
+* CPU time of this run, summed by bench in CI
+rusage
 .endc
 .end

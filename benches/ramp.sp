@@ -110,5 +110,8 @@ meas tran icell avg i(vcell) from=14.2u to=16.4u
 let icell_ua = 1e6 * icell
 
 print v_peak_mv slope_a_v_per_us slope_b_v_per_us droop_a droop_b droop_pct icell_ua
+
+* CPU time of this run, summed by bench in CI
+rusage
 .endc
 .end

@@ -20,5 +20,8 @@ reset
 save v(clk_raw)
 tran 2n 124u 0 2n
 wrdata step_clk.txt v(clk_raw)
+
+* CPU time of this run, summed by bench in CI
+rusage
 .endc
 .end

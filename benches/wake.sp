@@ -57,5 +57,8 @@ let idd_analog_ua = -ia * 1e6
 let idd_seq_ua = -id * 1e6
 let f_settled_mhz = f_settled / 1e6
 print ready_us ferr_pct idd_ua idd_analog_ua idd_seq_ua f_settled_mhz
+
+* CPU time of this run, summed by bench in CI
+rusage
 .endc
 .end

@@ -159,13 +159,19 @@ yet, the finding stands in ``signoff/pending``.
    * - 3
      - The trim range has one code to spare at ss.
      - serious
-     - Not fixed yet (0.85% a code and re-centring on the extracted ramp).
-     - The trim search on 10 mismatch samples at ss and ff is not built yet.
+     - The string is drawn at 0.96% a code (0.95% measured at tt) and re-centred with the
+       ramp cell extracted: best codes 29, 4 and 58 at tt, ss and ff (trim). Half a step is 0.475%,
+       over the 0.45% aimed at (``signoff/pending``).
+     - Row freq_trimmed (trim bench) on the core with the ramp cell extracted. The trim
+       search on 10 samples at ss and ff has its make target (``trim-samples``) and is not
+       run yet.
    * - 4
      - BIAS_OK is not sized for mismatch.
      - serious
-     - See ``signoff/pending`` and the note on the BIAS_OK detector under mismatch.
-     - bias_start on 30 samples.
+     - The detector's rising trip sits near half the settled current (R_D of six segments,
+       sink in four units), note "BIAS_OK under mismatch".
+     - Own row bias_ok_samples: bias_start on 30 samples, every one within 5 us (latest
+       3.65 us, schematic).
    * - 5
      - The planted amplifier fault stops being simulated once the amplifier is drawn.
      - blocking for CI
@@ -182,7 +188,7 @@ yet, the finding stands in ``signoff/pending``.
      - Block benches probe device currents that extraction renames.
      - serious
      - The drawn comparator's bench measures at its ports only.
-     - comp bench (extracted). ramp_k and ota_ac still use the schematic.
+     - comp and ramp benches (extracted). ramp_k and ota_ac still use the schematic.
    * - 8
      - A model fitted to ota_bal cannot agree within 1%.
      - serious
@@ -194,7 +200,8 @@ yet, the finding stands in ``signoff/pending``.
      - The osc, drift and step transients start near lock (V_TH from the operating point's
        V_R), the wake bench ends earlier, and .ci/run prints its CPU time. See the note
        "CI time".
-     - The CPU time that .ci/run prints, recorded in the README.
+     - The CPU time that .ci/run prints, by bench and in all. No clean-clone run of this
+       revision has been recorded yet (``signoff/pending``, ci_budget).
    * - 10
      - VDDA and VDDD are separate pins with no level shifter.
      - minor

@@ -6,12 +6,6 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 
 source [file join $root scripts xschem_sheet.tcl]
 
-proc mos {kind name x y width length drain gate source bulk comment} {
-    set model [expr {$kind eq "nfet" ? "nfet_01v8" : "pfet_01v8"}]
-    place $kind $x $y [mos_attributes $model $name $width $length] \
-        [list D $drain G $gate S $source B $bulk] $comment
-}
-
 # SIZES
 set ota_tail_units 2
 set ota_pair_w 0.42

@@ -85,6 +85,13 @@ proc sheet_path {cell} {
 }
 
 # Common placements of the amplifier, comparator, ramp and latch sheets
+# A MOSFET with its bulk given; the ramp, latch and trim generators define their own.
+proc mos {kind name x y width length drain gate source bulk comment} {
+    set model [expr {$kind eq "nfet" ? "nfet_01v8" : "pfet_01v8"}]
+    place $kind $x $y [mos_attributes $model $name $width $length] \
+        [list D $drain G $gate S $source B $bulk] $comment
+}
+
 proc port {kind net x y} {
     sheet_add "C {devices/$kind.sym} $x $y 0 0 {name=p_$net lab=$net}"
 }

@@ -19,30 +19,22 @@ The loop amplifier works large-signal on the sawtooth, so its offset and the imb
 
 ## Results
 
-The figures below come from one `signoff run signoff/odeum_wake.toml` of this revision, on the schematic netlists (xschem leaf cells with junction areas and wire-load estimates, the hand-written core and the synthesised sequencer on sky130_fd_sc_hd transistors). No cell is drawn yet, so nothing here is extracted. Corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and cap high), ff (1.98 V, 85 C, res and cap low).
+The comparator and the ramp cell are drawn in Magic and signed off on their own extracted netlists. The macro's configuration, `signoff/odeum_wake.toml`, simulates the extracted ramp cell and the schematics of the other cells (xschem leaf cells with junction areas and wire-load estimates, the hand-written core and the synthesised sequencer on sky130_fd_sc_hd transistors). The comparator's extracted view is not in it yet, because it moves the lock past its row (note "The extracted comparator moves the lock"). The loop amplifier is not drawn. Corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and cap high), ff (1.98 V, 85 C, res and cap low).
 
-| Row | Limit | tt | ss | ff | Bench |
+The figures below come from `signoff sim` runs of this revision, one bench at a time, named in the last column. Every other row of the specification is judged by `signoff run` in CI, which prints each row's figures and writes them to `build/signoff/odeum_wake/spec/table.md`.
+
+| Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Frequency at middle code 32 | 0.70 to 1.45 MHz (tt 0.90 to 1.10) | 0.973 MHz | 0.782 MHz | 1.251 MHz | osc |
-| Lock, mean of the active ramp against V_R | +/-1% | +0.76% | +0.86% | +0.81% | osc |
-| Frequency at the best trim code, 27 C, 1.8 V | 0.995 to 1.005 MHz | 0.9991 (code 29) | 1.0035 (code 1) | 0.9973 (code 61) | trim |
-| Untrimmed spread, sigma/mean of 30 samples | 1% | 0.48% | | | osc |
-| Fixed-code drift, 1.62 to 1.98 V, -40 to 85 C | +/-4% | -2.86 to +2.50% | -2.80 to +2.51% | -2.88 to +2.43% | drift |
-| Running current, sequencer included | 6 uA | 4.23 uA | (2.98 uA) | (5.98 uA) | wake |
-| Power-down current, analog macro | 50 nA | | | 5.4 nA | pd |
-| Enable to ready | 25 us | 13.7 us | 18.0 us | 10.4 us | wake |
-| First cycle after ready against settled | +/-1% | +0.09% | +0.08% | +0.12% | wake |
-| Overshoot after a four-code step, worst of up and down | 10% of the step | 0.02% | 0.07% | 0.01% | step |
-| Ringing over cycles 30 to 40 after the step | 2% of the step | 0.02% | 0.07% | 0.03% | step |
-| Loop amplifier phase margin | 60 deg | 77.1 deg | 76.2 deg | 76.6 deg | ota_ac |
-| Bias start-up, EN step or 100 us supply ramp | 5 us | 2.48 us | 3.93 us | 1.53 us | bias_start |
-| Sequencer bench failures | 0 | 0 | | | seq_tb |
-| Stretch: drift within +/-1.5% | +/-1.5% | missed, -2.88 to +2.51% over all corners | | | drift |
-| Stretch: period jitter, estimate from .noise | 0.1% rms | 0.167% | 0.173% | 0.153% | jitter |
+| Frequency at middle code 32 | 0.70 to 1.45 MHz (tt 0.90 to 1.10) | 0.9720 MHz | 0.7850 MHz | 1.2408 MHz | osc, ramp extracted |
+| Lock, mean of the active ramp against V_R, code 32 | +/-1% | +0.34% | +0.36% | +0.44% | osc, ramp extracted |
+| Frequency at the best trim code, 27 C, 1.8 V | 0.995 to 1.005 MHz | 0.9999 (code 29) | 0.9975 (code 4) | 1.0007 (code 58) | trim, ramp extracted |
+| Untrimmed spread, sigma/mean of 30 samples | 1% | 0.65% | | | osc on 30 samples, ramp extracted |
+| Core current at code 32 | | 4.34 uA | 3.06 uA | 6.08 uA | osc, ramp extracted |
+| BIAS_OK on 30 mismatch samples, latest | 5 us | 3.65 us | | | bias_start on 30 samples, schematic |
+| Comparator delay, worse of the lowest and highest V_TH | 100 ns | 69.0 ns | 97.9 ns | 50.5 ns | comp, extracted |
+| Ramp linearity, worse of VA and VB | +/-1% | +0.19% | +0.55% | +0.15% | ramp, extracted |
 
-Figures in parentheses are not rows at that corner. The drift is set by the res_high_po string alone (+470 ppm/K), so the stretch row needs another first-order term. The jitter estimate counts the flicker noise of the shared bias at full weight, which the loop partly tracks, so it is an upper estimate. The real-number model, the sequencer's place and route and the layouts are not built yet; their rows stand in `signoff/pending`.
-
-Runs outside CI, recorded in `doc/runs` by the make targets of the same names: `mirror-unbalance` (one PMOS output mirror unit 2% wide moves f by -0.007%), `ota-dc` (gain with the output at 0.2 V at ss), `wake-supply-ramp` (power-up with EN tied high), `wake-en-fall` (EN falling in a CLK_OUT high phase) and `block-currents` (each cell's current at tt).
+The core current of the extracted ramp cell is 0.25 uA above the first circuit's 4.10 uA at tt (osc), which has not been traced yet. Stretch rows, drift and jitter, stand as unmet in `signoff/pending` with the first circuit's figures. The runs outside CI (the crossings of the specification's ranges, wake at codes 0 and 63 and on mismatch samples, and the trim search on mismatch samples) have make targets (`crossings`, `wake-codes`, `wake-samples`, `trim-samples`) but were not run on this revision. The first circuit's design-review runs are in `doc/runs`.
 
 ![Ramps, V_TH, V_R and CLK_RAW at tt, middle code, from make osc (schematic)](doc/img/osc_typical.png)
 
@@ -63,13 +55,16 @@ Runs outside CI, recorded in `doc/runs` by the make targets of the same names: `
 |---|---|---|
 | odeum_bias | VDD VSS EN PBIAS PCAS NBIAS NCAS BIAS_OK | 0.83 uA |
 | odeum_trim | TOP VSS T0..T5 VR VDD | none static |
-| odeum_ramp | VDD VSS EN PBIAS PCAS PH PHB IR VA VB VACT | 2.06 uA with the string |
+| odeum_ramp | VDD VSS EN PBIAS PCAS PH PHB IR VA VB VACT | 2.06 uA with the string, drawn (6696 um2) |
 | odeum_ota | INP INN OUT VDD VSS EN BIAS_OK PBIAS PCAS NBIAS NCAS PH PHB | 0.43 uA |
-| odeum_comp (two) | INP INN OUT VDD VSS EN PBIAS | 0.33 uA each |
+| odeum_comp (two) | INP INN OUT VDD VSS EN PBIAS | 0.33 uA each, drawn (691 um2) |
 | odeum_latch | S R EN BIAS_OK PH PHB CLK VDD VSS | 0.14 uA |
 | odeum_seq | CLK_RAW EN BIAS_OK READY CLK_OUT EN_CORE VDDD VSS | 0.12 uA |
 
 The trim cell has a VDD port for the inverters of its tap-select tree. The loop amplifier takes PH and PHB for its chopper, and BIAS_OK in place of a separate preset: while BIAS_OK is low it is a follower and presets V_TH to V_R. Currents are from the block-currents run and the wake bench at tt, on the schematic netlists.
+
+![Comparator layout, 28.8 x 24.0 um](doc/img/odeum_comp.png)
+![Ramp cell layout](doc/img/odeum_ramp.png)
 
 ## Use
 
@@ -78,17 +73,20 @@ Two commands do all the set-up on a fresh machine of this kind (they install the
     make osc     # the oscillator at typical: frequency, lock and current, and build/osc_typical.png
     make test    # builds every netlist and the sequencer, then runs the tests
 
-`make signoff` runs the project's sign-off, `signoff run signoff/odeum_wake.toml`, which the project needs as a tool. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means that what failed is on the pending list, `signoff/pending`, with its reason. CI (`.ci/run`) builds everything from source, runs the tests and the whole sign-off, and prints the pending list. The last `.ci/run` on a clean clone took 43 minutes of wall time on 8 cores (2555 s, with two design-review runs sharing the machine), above the 30 minutes aimed at. The drift row (24 transients), the 30 mismatch samples of the spread row and the 140 us step transient at ff take most of it.
+`make signoff` runs the project's sign-off, `signoff run signoff/odeum_wake.toml`, which the project needs as a tool. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means that what failed is on the pending list, `signoff/pending`, with its reason. CI (`.ci/run`) builds everything from source (netlists, the sequencer and the layouts), runs the tests and `make osc`, runs the whole sign-off on each configuration in `signoff/` (odeum_wake, odeum_comp, odeum_ramp, odeum_ota), and prints the pending list, the CPU time of the ngspice runs by bench, its wall time and its CPU time.
+
+The osc, drift and step transients start near lock (note "CI time"), which cut each osc run from 40 us to 22 us of simulated time with no figure moving by a tenth of its margin. The spread row (30 osc runs), the drift row (24 transients) and the step bench (124 us at each corner) still take most of the CPU. The last `.ci/run` measured, on a clean clone of the revision before the ramp cell entered the macro's configuration, took 3375 s of wall time on 8 cores while other simulations shared the machine. Its CPU time was not read, because the shell's `times` then ran in a pipeline and printed zero.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | xschem | leaf cells (bias, trim, ramp, loop amplifier, comparator, latch) |
+| layout | one Magic script for each drawn cell (comparator, ramp cell); make writes the layouts into build/layout |
 | spice | odeum_core and odeum_wake, hand-written above the leaves |
 | rtl, tb | the sequencer in SystemVerilog and its self-checking testbench |
 | scripts | Tcl: schematic generators, synthesis, the sequencer's SPICE netlist, the main job |
-| benches | ngspice decks and Tcl command benches of the sign-off rows, block benches in benches/blocks |
+| benches | ngspice decks and Tcl command benches of the sign-off rows, block benches in benches/blocks (configuration odeum_blocks.toml), runs outside CI in benches/runs |
 | lib, tests | measurement code (trim search, cycle analysis, jitter estimate, figure reading) and its tcltest tests |
-| signoff | the sign-off configuration, the locked limits and the pending list |
-| doc | the design review table, design notes and recorded runs |
+| signoff | the sign-off configurations (the macro and each drawn cell), the locked limits and the pending list |
+| doc | the design review table, design notes, recorded runs and the layout pictures in doc/img |
