@@ -200,8 +200,8 @@ yet, the finding stands in ``signoff/pending``.
      - The osc, drift and step transients start near lock (V_TH from the operating point's
        V_R), the wake bench ends earlier, and .ci/run prints its CPU time. See the note
        "CI time".
-     - The CPU time that .ci/run prints, by bench and in all. No clean-clone run of this
-       revision has been recorded yet (``signoff/pending``, ci_budget).
+     - The CPU time that .ci/run prints, by bench and in all: 282 core-minutes on the clean
+       clone of this revision, over the budget (``signoff/pending``, ci_budget).
    * - 10
      - VDDA and VDDD are separate pins with no level shifter.
      - minor

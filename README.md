@@ -34,7 +34,9 @@ The figures below come from `signoff sim` runs of this revision, one bench at a 
 | Comparator delay, worse of the lowest and highest V_TH | 100 ns | 69.0 ns | 97.9 ns | 50.5 ns | comp, extracted |
 | Ramp linearity, worse of VA and VB | +/-1% | +0.19% | +0.55% | +0.15% | ramp, extracted |
 
-The core current of the extracted ramp cell is 0.25 uA above the first circuit's 4.10 uA at tt (osc), which has not been traced yet. Stretch rows, drift and jitter, stand as unmet in `signoff/pending` with the first circuit's figures. The runs outside CI (the crossings of the specification's ranges, wake at codes 0 and 63 and on mismatch samples, and the trim search on mismatch samples) have make targets (`crossings`, `wake-codes`, `wake-samples`, `trim-samples`) but were not run on this revision. The first circuit's design-review runs are in `doc/runs`.
+The `signoff run` of the clean-clone `.ci/run` of this revision judged the other rows as follows (worst of the corners, ramp cell extracted): drift -3.04 to +2.62% against +/-4%, running current 4.47 uA at tt against 6 uA, power-down current 6.3 nA at ff against 50 nA, enable to ready 11.1 to 19.1 us against 25 us, first cycle after ready within 0.056%, step overshoot 0.012% and ringing 0.015% of the step, phase margin 76.2 to 77.1 deg, bias start-up 1.57 to 4.01 us, and the sequencer bench without failures.
+
+The core current with the extracted ramp cell is 0.25 uA above the first circuit's 4.10 uA at tt (osc), which has not been traced yet. Stretch rows, drift and jitter, stand as unmet in `signoff/pending` with the first circuit's figures. The runs outside CI (the crossings of the specification's ranges, wake at codes 0 and 63 and on mismatch samples, and the trim search on mismatch samples) have make targets (`crossings`, `wake-codes`, `wake-samples`, `trim-samples`) but were not run on this revision. The first circuit's design-review runs are in `doc/runs`.
 
 ![Ramps, V_TH, V_R and CLK_RAW at tt, middle code, from make osc (schematic)](doc/img/osc_typical.png)
 
@@ -75,7 +77,7 @@ Two commands do all the set-up on a fresh machine of this kind (they install the
 
 `make signoff` runs the project's sign-off, `signoff run signoff/odeum_wake.toml`, which the project needs as a tool. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means that what failed is on the pending list, `signoff/pending`, with its reason. CI (`.ci/run`) builds everything from source (netlists, the sequencer and the layouts), runs the tests and `make osc`, runs the whole sign-off on each configuration in `signoff/` (odeum_wake, odeum_comp, odeum_ramp, odeum_ota), and prints the pending list, the CPU time of the ngspice runs by bench, its wall time and its CPU time.
 
-The osc, drift and step transients start near lock (note "CI time"), which cut each osc run from 40 us to 22 us of simulated time with no figure moving by a tenth of its margin. The spread row (30 osc runs), the drift row (24 transients) and the step bench (124 us at each corner) still take most of the CPU. The last `.ci/run` measured, on a clean clone of the revision before the ramp cell entered the macro's configuration, took 3375 s of wall time on 8 cores while other simulations shared the machine. Its CPU time was not read, because the shell's `times` then ran in a pipeline and printed zero.
+The osc, drift and step transients start near lock (note "CI time"), which cut each osc run from 40 us to 22 us of simulated time with no figure moving by a tenth of its margin. The spread row (30 osc runs), the drift row (24 transients) and the step bench (124 us at each corner) still take most of the CPU. The last `.ci/run` on a clean clone of this revision took 2270 s of wall time on 8 cores and 16928 s of CPU time (282 core-minutes), which is above the 150 core-minutes aimed at, so a 2-core machine would need about 140 minutes. Of the 12223 s that ngspice spent in analysis, the osc bench took 4620 s (33 runs with the spread samples), step 1697 s (3), wake 1675 s (3), drift 1537 s (12 runs of two transients), trim 1000 s (8), bias_start 898 s (33 with its samples), pd 470 s, jitter 203 s and the drawn cells' benches 30 s.
 
 ## Layout of the repository
 
