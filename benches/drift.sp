@@ -5,40 +5,28 @@ odeum_core frequency drift against 27 C and 1.8 V, middle code
 .param step_codes=0 t_up=1 t_down=2
 .param en_start={vdd} t_en=100n
 
-* START NEAR LOCK, as in the osc bench
-.param vth_start=0.37
-.ic v(xcore.vth)={vth_start} v(xcore.va)=0 v(xcore.vb)=0
+.include benches/include/near_lock.spice
 
 .control
 set num_threads=1
 
 * Condition of the run
-op
-let vth_lock_guess = 1.85 * v(xcore.vr)
-set vth_value = $&vth_lock_guess
-alterparam vth_start = $vth_value
-reset
 save v(clk_raw)
-tran 2n 22u 0 2n
+tran 2n 22u 0 5n
 meas tran t_start when v(clk_raw)=0.9 rise=1 td=14u
 meas tran t_end when v(clk_raw)=0.9 rise=5 td=14u
 let freq_condition = 4 / (t_end - t_start)
 * The resets below open new plots, so the result is carried in a control variable.
 set freq_condition_value = $&freq_condition
+rusage
 
 * Reference at 27 C and 1.8 V
-* Every reset restores the deck's own temperature, so it is set again after each.
+* The reset restores the deck's own temperature, so it is set again after it.
 alterparam vdd=1.8
 reset
 option temp=27
-op
-let vth_lock_guess = 1.85 * v(xcore.vr)
-set vth_value = $&vth_lock_guess
-alterparam vth_start = $vth_value
-reset
-option temp=27
 save v(clk_raw)
-tran 2n 22u 0 2n
+tran 2n 22u 0 5n
 meas tran t_start_ref when v(clk_raw)=0.9 rise=1 td=14u
 meas tran t_end_ref when v(clk_raw)=0.9 rise=5 td=14u
 let freq_reference = 4 / (t_end_ref - t_start_ref)

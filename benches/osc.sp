@@ -5,21 +5,13 @@ odeum_core in lock at middle code
 .param step_codes=0 t_up=1 t_down=2
 .param en_start={vdd} t_en=100n
 
-* START NEAR LOCK
-* EN is high from the start, so the operating point has the bias settled and BIAS_OK
-* high. V_TH starts at its lock value for the V_R of that point, and both ramps at ground.
-.param vth_start=0.37
-.ic v(xcore.vth)={vth_start} v(xcore.va)=0 v(xcore.vb)=0
+.include benches/include/near_lock.spice
 
 .control
 set num_threads=1
-op
-let vth_lock_guess = 1.85 * v(xcore.vr)
-set vth_value = $&vth_lock_guess
-alterparam vth_start = $vth_value
-reset
 save v(clk_raw) v(xcore.vact) v(xcore.vr) v(xcore.vth) v(xcore.va) v(xcore.vb) i(vsupply)
-tran 2n 22u 0 2n
+* 24 us holds four periods after 14 us even at code 63, ss (0.59 MHz)
+tran 2n 24u 0 5n
 
 * Four whole periods once the loop has settled
 meas tran t_start when v(clk_raw)=0.9 rise=1 td=14u

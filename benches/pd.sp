@@ -11,7 +11,7 @@ rsupply_d supply_d vddd 2
 
 * CONTROLS
 * EN falls well after ready, so the core is powered down by the sequencer
-ven en_src 0 pwl(0 0 1u 0 1.01u {vdd} 30u {vdd} 30.01u 0)
+ven en_src 0 pwl(0 0 1u 0 1.01u {vdd} 16u {vdd} 16.01u 0)
 ren en_src en 10k
 vt5 t5_src 0 {vdd}
 rt5 t5_src t5 10k
@@ -28,12 +28,12 @@ cready ready 0 10f
 .control
 set num_threads=1
 save v(en) v(ready) v(clk_out) v(xmacro.en_core) i(vsupply_a)
-tran 2n 50u 0 10n
+tran 2n 36u 0 10n
 
 meas tran t_ready when v(ready)=0.9 rise=1
 meas tran t_off when v(xmacro.en_core)=0.9 fall=1
-let off_after_en_ns = (t_off - 30u) * 1e9
-meas tran ipd avg i(vsupply_a) from=40u to=50u
+let off_after_en_ns = (t_off - 16u) * 1e9
+meas tran ipd avg i(vsupply_a) from=26u to=36u
 let ipd_na = -ipd * 1e9
 print off_after_en_ns ipd_na
 

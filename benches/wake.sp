@@ -35,7 +35,7 @@ cready ready 0 10f
 .control
 set num_threads=1
 save v(en) v(ready) v(clk_out) v(xmacro.clk_raw) v(xmacro.bias_ok) v(xmacro.en_core) i(vsupply_a) i(vsupply_d)
-tran 2n 40u 0 2n
+tran 2n 40u 0 5n
 
 meas tran t_en when v(en)=0.9 rise=1
 meas tran t_ready when v(ready)=0.9 rise=1

@@ -304,8 +304,15 @@ foreach x [list 0.6 [expr {$cap_right - 0.6}]] {
 
 # ---- TRUNKS --------------------------------------------------------------------
 # Each net that meets more than one channel gets a metal3 trunk near the middle of
-# its vias, moved sideways in 0.8 um steps until it clears the trunks before it
-# and the via1 of its own tracks.
+# its vias, at the x of the table below, clear of the other trunks and of the via1
+# of its own tracks.
+
+array set trunk_x {
+    PH 2.3 PHB 5.3 RST_A 12.65 CHG_A 15.5 RST_B 18.25 CHG_B 19.05 DUMP 20.05
+    SEL_A0 21.5 SEL_A 23.35 STEER 25.5 SEL_A1 27.5 SEL_B 28.4 SEL_B0 29.4 VSS 30.45
+    S_MID 33.0 K_MID 33.8 SEL_B1 34.05 R_MID 34.6 VDD 36.55 EN 37.45 PK 38.15 NK 39.2
+    PBIAS 69.8 PCAS 72.5
+}
 
 set rows_right [expr {max([tcl::mathfunc::max {*}$row_ends] - $gap, $cap_right)}]
 foreach key [array names vias] {
@@ -325,13 +332,13 @@ foreach net [lsort [array names channels_of]] {
 proc trunk_clear {x low high net} {
     global metal3_taken channels_of vias tracks
     foreach {left right bottom top} $metal3_taken {
-        if {$x + 0.5 > $left && $x - 0.5 < $right && $high + 0.55 > $bottom && $low - 0.55 < $top} {
+        if {$x + 0.5 > $left + 1e-6 && $x - 0.5 < $right - 1e-6 && $high + 0.55 > $bottom && $low - 0.55 < $top} {
             return 0
         }
     }
     foreach channel $channels_of($net) {
         foreach via $vias($channel,$net) {
-            if {abs($via - $x) < 0.45} {
+            if {abs($via - $x) < 0.45 - 1e-6} {
                 return 0
             }
         }
@@ -348,17 +355,12 @@ foreach net $trunk_nets {
     }
     set low [tcl::mathfunc::min {*}$ys]
     set high [tcl::mathfunc::max {*}$ys]
-    set centre [expr {round(([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0 / 0.05) * 0.05}]
-    set placed 0
-    for {set step 0} {$step < 200} {incr step} {
-        set x [expr {$centre + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * 0.8}]
-        if {$x > 0.4 && $x < $rows_right - 0.4 && [trunk_clear $x $low $high $net]} {
-            set placed 1
-            break
-        }
+    if {![info exists trunk_x($net)]} {
+        error "no trunk position for $net"
     }
-    if {!$placed} {
-        error "no room for the trunk of $net"
+    set x $trunk_x($net)
+    if {$x < 0.4 || $x > $rows_right - 0.4 || ![trunk_clear $x $low $high $net]} {
+        error "the trunk of $net at x $x meets another trunk, a via or the cell edge"
     }
     set trunk($net) $x
     rect metal3 [expr {$x - 0.2}] [expr {$low - 0.25}] [expr {$x + 0.2}] [expr {$high + 0.25}]
