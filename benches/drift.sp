@@ -12,9 +12,9 @@ set num_threads=1
 
 * Condition of the run
 save v(clk_raw)
-tran 2n 22u 0 5n
-meas tran t_start when v(clk_raw)=0.9 rise=1 td=14u
-meas tran t_end when v(clk_raw)=0.9 rise=5 td=14u
+tran 2n 18.5u 0 5n
+meas tran t_start when v(clk_raw)=0.9 rise=1 td=11u
+meas tran t_end when v(clk_raw)=0.9 rise=5 td=11u
 let freq_condition = 4 / (t_end - t_start)
 * The resets below open new plots, so the result is carried in a control variable.
 set freq_condition_value = $&freq_condition
@@ -26,9 +26,9 @@ alterparam vdd=1.8
 reset
 option temp=27
 save v(clk_raw)
-tran 2n 22u 0 5n
-meas tran t_start_ref when v(clk_raw)=0.9 rise=1 td=14u
-meas tran t_end_ref when v(clk_raw)=0.9 rise=5 td=14u
+tran 2n 18.5u 0 5n
+meas tran t_start_ref when v(clk_raw)=0.9 rise=1 td=11u
+meas tran t_end_ref when v(clk_raw)=0.9 rise=5 td=11u
 let freq_reference = 4 / (t_end_ref - t_start_ref)
 
 let drift_pct = 100 * ($freq_condition_value / freq_reference - 1)

@@ -2,6 +2,10 @@ odeum_core in lock at middle code
 .include spice/odeum_core.spice
 .include benches/include/core_at_code.spice
 .param code=32
+* The run ends once four periods after 11 us are in, at the slowest corner: 18 us up
+* to code 32 (0.785 MHz at ss), 20.5 us above it (0.59 MHz at ss, code 63).
+.param osc_stop={code > 32 ? 20.5e-6 : 18e-6}
+.csparam osc_stop={osc_stop}
 .param step_codes=0 t_up=1 t_down=2
 .param en_start={vdd} t_en=100n
 
@@ -10,12 +14,11 @@ odeum_core in lock at middle code
 .control
 set num_threads=1
 save v(clk_raw) v(xcore.vact) v(xcore.vr) v(xcore.vth) v(xcore.va) v(xcore.vb) i(vsupply)
-* 24 us holds four periods after 14 us even at code 63, ss (0.59 MHz)
-tran 2n 24u 0 5n
+tran 2n $&osc_stop 0 5n
 
 * Four whole periods once the loop has settled
-meas tran t_start when v(clk_raw)=0.9 rise=1 td=14u
-meas tran t_end when v(clk_raw)=0.9 rise=5 td=14u
+meas tran t_start when v(clk_raw)=0.9 rise=1 td=11u
+meas tran t_end when v(clk_raw)=0.9 rise=5 td=11u
 let freq_mhz = 4 / (t_end - t_start) / 1e6
 meas tran vact_avg avg v(xcore.vact) from=t_start to=t_end
 meas tran vr_avg avg v(xcore.vr) from=t_start to=t_end

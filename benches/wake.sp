@@ -13,6 +13,9 @@ rsupply_d supply_d vddd 2
 ven en_src 0 pwl(0 0 1u 0 1.01u {vdd})
 ren en_src en 10k
 .param code=32
+* Code 63 at ss needs 46 us for ten settled cycles from 25 us
+.param t_stop=40u
+.csparam t_stop={t_stop}
 .func code_bit(c, k) {floor(c / pow(2, k)) - 2 * floor(c / pow(2, k + 1))}
 vt0 t0_src 0 {vdd * code_bit(code, 0)}
 rt0 t0_src t0 10k
@@ -35,7 +38,7 @@ cready ready 0 10f
 .control
 set num_threads=1
 save v(en) v(ready) v(clk_out) v(xmacro.clk_raw) v(xmacro.bias_ok) v(xmacro.en_core) i(vsupply_a) i(vsupply_d)
-tran 2n 40u 0 5n
+tran 2n $&t_stop 0 2n
 
 meas tran t_en when v(en)=0.9 rise=1
 meas tran t_ready when v(ready)=0.9 rise=1

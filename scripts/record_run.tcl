@@ -151,7 +151,7 @@ switch -- $run {
   wake_code {
     # The wake bench at code 0 or 63 at one corner
     lassign [lrange $argv 1 2] corner code
-    set text [simulate $config wake $corner -out [file join build runs wake_$corner\_$code] --at code=$code]
+    set text [simulate $config wake $corner -out [file join build runs wake_$corner\_$code] --at code=$code --at t_stop=46u]
     record wake_${corner}_code$code $corner [list \
       "| Figure | Value | Limit |" "|---|---|---|" \
       "| ready_us | [format %.2f [figure $text ready_us]] us | 25 us |" \
@@ -161,7 +161,7 @@ switch -- $run {
   wake_samples {
     # The wake bench on the 30 fixed-seed mismatch samples at tt
     set out [file join build runs wake_samples]
-    if {[catch {exec signoff sim $config wake --corner tt --samples 30 --out $out 2>@1} output]} {
+    if {[catch {exec signoff sim $config wake --corner tt --samples 30 -j 3 --out $out 2>@1} output]} {
       error "signoff sim wake on 30 samples failed: $output"
     }
     set lines [list "| Sample | ready_us | ferr_pct |" "|---|---|---|"]
@@ -183,11 +183,11 @@ switch -- $run {
     # The trim search on 10 fixed-seed mismatch samples at one corner
     set corner [lindex $argv 1]
     set out [file join build runs trim_samples_$corner]
-    if {[catch {exec signoff sim $config trim --corner $corner --samples 10 --out $out 2>@1} output]} {
+    if {[catch {exec signoff sim $config trim --corner $corner --samples 10 -j 3 --at temp=27 --at vdd=1.8 --out $out 2>@1} output]} {
       error "signoff sim trim on 10 samples at $corner failed: $output"
     }
     set lines [list "| Sample | best code | freq_best_mhz | within 0.995 to 1.005 MHz |" "|---|---|---|---|"]
-    set logs [lsort -dictionary [glob -nocomplain [file join $out spec trim ${corner}_sample_* run.log]]]
+    set logs [lsort -dictionary [glob -nocomplain [file join $out spec trim ${corner}_*sample_* command.log]]]
     if {[llength $logs] != 10} { error "expected 10 sample logs, found [llength $logs]" }
     set reached 0
     foreach log $logs {
@@ -197,7 +197,7 @@ switch -- $run {
       incr reached $inside
       lappend lines "| [lindex [split [file tail [file dirname $log]] _] end] | [format %.0f [figure $text best_code]] | [format %.4f $frequency] | [expr {$inside ? "yes" : "no"}] |"
     }
-    record trim_samples_$corner $corner [concat [list "$reached of 10 samples reach 0.995 to 1.005 MHz." ""] $lines]
+    record trim_samples_$corner $corner [concat [list "The trim search runs at 27 C and 1.8 V, as for the freq_trimmed row. $reached of 10 samples reach 0.995 to 1.005 MHz." ""] $lines]
   }
   default { error "unknown run: $run" }
 }
