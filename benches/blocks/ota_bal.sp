@@ -7,6 +7,12 @@ loop amplifier balance at the loop's operating point
 .param code=32
 .param vth_set=0.37
 
+* START
+* The free-running core has no DC solution, so ngspice falls back to a transient operating
+* point, which can leave the latch balanced with Q and QB near 0.7 V for good. The latch
+* starts set and both ramps at ground instead.
+.ic v(xlatch.q)={vdd} v(xlatch.qb)=0 v(va)=0 v(vb)=0
+
 * SUPPLY AND CONTROLS
 vsupply supply 0 {vdd}
 rsupply supply vdda 2
@@ -54,7 +60,7 @@ set num_threads=1
 save v(clk_raw) v(vact) v(vr) i(vsense)
 
 * First point: V_TH from the string voltage of a short run
-tran 2n 14u 0 2n
+tran 2n 17u 0 2n
 meas tran t_start when v(clk_raw)=0.9 rise=1 td=8u
 meas tran t_end when v(clk_raw)=0.9 rise=5 td=8u
 meas tran vr_first avg v(vr) from=t_start to=t_end
@@ -63,7 +69,9 @@ set vth_a_value = $&vth_a
 alterparam vth_set = $vth_a_value
 reset
 save v(clk_raw) v(vact) v(vr) i(vsense)
-tran 2n 14u 0 2n
+* The measured runs step at 0.5 ns at most. At 1 and 2 ns the switching edges were
+* resolved so coarsely that the balance moved by up to 1.8% with the step alone.
+tran 0.5n 17u 0 0.5n
 meas tran t_start when v(clk_raw)=0.9 rise=1 td=8u
 meas tran t_end when v(clk_raw)=0.9 rise=5 td=8u
 meas tran i_a avg i(vsense) from=t_start to=t_end
@@ -79,7 +87,7 @@ set vth_b_value = $&vth_b
 alterparam vth_set = $vth_b_value
 reset
 save v(clk_raw) v(vact) v(vr) i(vsense)
-tran 2n 14u 0 2n
+tran 0.5n 17u 0 0.5n
 meas tran t_start when v(clk_raw)=0.9 rise=1 td=8u
 meas tran t_end when v(clk_raw)=0.9 rise=5 td=8u
 meas tran i_b avg i(vsense) from=t_start to=t_end

@@ -51,7 +51,7 @@ The preset at 1.82 V_R with the window from 11 us was then compared with the pre
 | Change | Result |
 |---|---|
 | reltol 1e-3 | osc at tt moves by -0.048% of f, above a tenth of the freq_trimmed margin at ss (0.025%) |
-| 10 ns step limit in osc | +0.014% of f at tt and +0.017% at ss, half of the 5 ns gain again for 10% of time |
+| 10 ns step limit in osc | +0.014% of f at tt and +0.017% at ss against 2 ns, for 10% less time than 5 ns |
 | 5 ns step limit in step | ringing at tt 0.117% against 0.015%, noise of the integration in a cycle-to-cycle figure |
 | 5 ns step limit in wake | READY dropped for 4.5 us at ff, code 32 and code 0 (note "The wake bench needs its 2 ns step") |
 | 50 ns step limit in bias_start | start_us moves by -0.058 us at ss for under 10% of time |
