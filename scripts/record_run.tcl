@@ -23,11 +23,15 @@ proc simulate {config bench corner args} {
     set out [lindex $args 1]
     set args [lrange $args 2 end]
   }
-  if {[catch {exec signoff sim $config $bench --corner $corner --samples 0 --out $out {*}$args 2>@1} output]} {
+  # signoff sim also exits non-zero when a row misses, which a record must show rather
+  # than stop at. Only a run that did not finish is an error.
+  if {[catch {exec signoff sim $config $bench --corner $corner --samples 0 --out $out {*}$args 2>@1} output]
+      && ![regexp -line {^Not a sign-off\.} $output]} {
     error "signoff sim $bench at $corner failed: $output"
   }
   # A run with --at parameters has them in its folder name
-  set logs [glob -nocomplain [file join $out spec $bench $corner* run.log]]
+  # Command benches leave command.log, decks run.log
+  set logs [glob -nocomplain [file join $out spec $bench $corner* run.log] [file join $out spec $bench $corner* command.log]]
   if {[llength $logs] != 1} { error "expected one run log of $bench at $corner, found [llength $logs]:\n$output" }
   return [read_text [lindex $logs 0]]
 }
@@ -138,7 +142,7 @@ switch -- $run {
     set run crossing_$corner
     record $run $corner [list \
       "| Bench | Figure | Value | Limit |" "|---|---|---|---|" \
-      "| trim | best code, frequency | $code, [format %.4f [figure $trim freq_best_mhz]] MHz | 2 to 61, 0.995 to 1.005 MHz |" \
+      "| trim, 27 C and 1.8 V | best code, frequency | $code, [format %.4f [figure $trim freq_best_mhz]] MHz | 2 to 61, 0.995 to 1.005 MHz |" \
       "| osc, code 32 | freq_mhz, lock_pct | [format %.4f [figure $middle freq_mhz]] MHz, [format %+.2f [figure $middle lock_pct]]% | 0.70 to 1.45 MHz, +/-1% |" \
       "| osc, code $code | freq_mhz, lock_pct | [format %.4f [figure $trimmed freq_mhz]] MHz, [format %+.2f [figure $trimmed lock_pct]]% | +/-1% |" \
       "| bias_start | start_us, ok_us | [format %.2f [figure $bias start_us]] us, [format %.2f [figure $bias ok_us]] us | 5 us |" \
@@ -161,7 +165,8 @@ switch -- $run {
   wake_samples {
     # The wake bench on the 30 fixed-seed mismatch samples at tt
     set out [file join build runs wake_samples]
-    if {[catch {exec signoff sim $config wake --corner tt --samples 30 -j 3 --out $out 2>@1} output]} {
+    if {[catch {exec signoff sim $config wake --corner tt --samples 30 -j 3 --out $out 2>@1} output]
+        && ![regexp -line {^Not a sign-off\.} $output]} {
       error "signoff sim wake on 30 samples failed: $output"
     }
     set lines [list "| Sample | ready_us | ferr_pct |" "|---|---|---|"]
@@ -183,7 +188,8 @@ switch -- $run {
     # The trim search on 10 fixed-seed mismatch samples at one corner
     set corner [lindex $argv 1]
     set out [file join build runs trim_samples_$corner]
-    if {[catch {exec signoff sim $config trim --corner $corner --samples 10 -j 3 --at temp=27 --at vdd=1.8 --out $out 2>@1} output]} {
+    if {[catch {exec signoff sim $config trim --corner $corner --samples 10 -j 3 --at temp=27 --at vdd=1.8 --out $out 2>@1} output]
+        && ![regexp -line {^Not a sign-off\.} $output]} {
       error "signoff sim trim on 10 samples at $corner failed: $output"
     }
     set lines [list "| Sample | best code | freq_best_mhz | within 0.995 to 1.005 MHz |" "|---|---|---|---|"]
@@ -197,7 +203,7 @@ switch -- $run {
       incr reached $inside
       lappend lines "| [lindex [split [file tail [file dirname $log]] _] end] | [format %.0f [figure $text best_code]] | [format %.4f $frequency] | [expr {$inside ? "yes" : "no"}] |"
     }
-    record trim_samples_$corner $corner [concat [list "The trim search runs at 27 C and 1.8 V, as for the freq_trimmed row. $reached of 10 samples reach 0.995 to 1.005 MHz." ""] $lines]
+    record trim_samples_$corner $corner [concat [list "$reached of 10 samples reach 0.995 to 1.005 MHz." ""] $lines]
   }
   default { error "unknown run: $run" }
 }
