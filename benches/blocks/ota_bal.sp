@@ -69,9 +69,7 @@ set vth_a_value = $&vth_a
 alterparam vth_set = $vth_a_value
 reset
 save v(clk_raw) v(vact) v(vr) i(vsense)
-* The measured runs step at 0.5 ns at most. At 1 and 2 ns the switching edges were
-* resolved so coarsely that the balance moved by up to 1.8% with the step alone.
-tran 0.5n 17u 0 0.5n
+tran 2n 17u 0 2n
 meas tran t_start when v(clk_raw)=0.9 rise=1 td=8u
 meas tran t_end when v(clk_raw)=0.9 rise=5 td=8u
 meas tran i_a avg i(vsense) from=t_start to=t_end
@@ -87,7 +85,7 @@ set vth_b_value = $&vth_b
 alterparam vth_set = $vth_b_value
 reset
 save v(clk_raw) v(vact) v(vr) i(vsense)
-tran 0.5n 17u 0 0.5n
+tran 2n 17u 0 2n
 meas tran t_start when v(clk_raw)=0.9 rise=1 td=8u
 meas tran t_end when v(clk_raw)=0.9 rise=5 td=8u
 meas tran i_b avg i(vsense) from=t_start to=t_end

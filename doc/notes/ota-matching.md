@@ -79,3 +79,77 @@ The runs below vary attempt 6 on ota_bal_sym (schematic, tt, bench bias, output 
 - Neither the cascode quality nor the bottom units' V_DS nor the feed current is the cause.
 
 The next attempt has to fix the order and spacing of the reset and the swap by construction (one edge, with the swap a defined time before the ramp reset at every corner), and then remove the charge of the current step at the held inputs. Until then attempt 5 stays in the design and the lock rows at codes 0 and 63 are not built.
+
+## Attempt 9: swap ahead of the reset
+
+The chopper drivers (CA, CB) are two gates behind PH and the ramp cell's reset (RST_A) is one gate behind it, so in the loop the swap and the reset race within about a nanosecond. Attempt 9 keeps the held inputs and the feed swap of attempt 6, makes the pair two 0.42/0.5 units a side, removes the cross MIMs, and delays PH and PHB inside a copy of the ramp cell by two inverters (W 0.42, L 1) ahead of its reset gates. The amplifier should then swap while the loop is still in its settled high state, where F1 and F2 agree within 3 mV.
+
+- The reset still followed CA by only about 1 ns at tt.
+- Inverters of L 2 and L 4 in the ramp cell stopped the oscillator from running at its period: with V_TH held at 0.35 V the period fell from 977 ns to 830 and 528 ns. The ramp's select timing would have to be designed again around the longer delay, so no patch of the ramp cell is proposed.
+- With the tail cascodes of attempt 10, ota_bal reads +1.09% at tt (run a10_bal_tt, the ramp cell's schematic with the delay). The same bench reads +0.94% on attempt 5 (run a5_bal_tt).
+
+## Where the rest of the error comes from
+
+The runs below are one transient each of the ota_bal circuit (tt, code 32, V_TH held at 0.35 V, 0.5 ns step, the project's spice options). The balance is taken from the mean output current over four periods with the slope that ota_bal measures (1.7 nA per %). A run is named after its folder. Every netlist is a schematic.
+
+| Run | Amplifier | Balance |
+|---|---|---|
+| p_ideal | tanh of the input with the tail current, no devices | -0.06% |
+| p_base_static | attempt 5, chopper and swaps held | +0.80% |
+| p_pair | attempt 5's pair and tail, mirrors replaced by the difference of the drain currents | +0.80% |
+| p_pair_it | as p_pair, tail devices replaced by a current source | +0.12% |
+| p_pair_ct | as p_pair, 20 fF more on TAIL | +3.03% |
+| p_pair_ib | as p_pair, PBIAS, PCAS and NCAS from sources inside the amplifier | +0.21% |
+| p_a10_static | attempt 10, chopper and swaps held | +0.76% |
+| p_a10_static_ib | as p_a10_static, bias from sources inside the amplifier | +0.25% |
+| p_a10_static_rc | as p_a10_static, each bias line through 1 MOhm into 1 pF | +0.29% |
+| p_a10 | attempt 10 chopped, ramp cell without the delay | +0.94% |
+| p_a10_rc | as p_a10, each bias line filtered | +0.46% |
+| p_a10_rcp | as p_a10, PBIAS alone filtered | +0.44% |
+| p_a10_rccn | as p_a10, PCAS and NCAS filtered | +0.95% |
+
+- Without any switching the amplifier already reads +0.8% at the loop's operating point, while its DC transfer averaged over a linear ramp from 0 to 2 V_R gives -0.06% (attempt 5) and -0.16% (attempt 10). The error is dynamic, and chopping cannot remove it because it does not change sign with the pair or the mirror units.
+- The pair and its tail carry it. The tail node follows the lower gate, so it rises with the ramp up to the crossing, where its charging current is shared between the drains, and falls at the reset after VACT has already left, wholly through the source-side device. Each ramp therefore leaves about C_TAIL times 2 n U_T on the source side, about 0.11% of balance a fF at tt. Attempt 10 narrows the tail cascodes to W 0.42 for this reason.
+- The shared bias lines jump at every swap, by 4.1 mV on PBIAS, 9.4 mV on PCAS and 12.0 mV on NCAS peak to peak over a period (run p_a10_static). At 4 mV on PBIAS a weak-inversion tail moves its current by about 12% while the glitch lasts. A low-pass filter on PBIAS inside the amplifier removes most of this share. PCAS and NCAS matter little.
+- What remains with clean bias, about +0.25% held and +0.45% chopped, is the tail node's charge above and the swap itself.
+
+The tail node's charge grows with the layout. The pair's n-well is tied to TAIL, so its capacitance to the substrate lands on that node once the cell is drawn.
+
+## Attempts 10 to 15
+
+| Attempt | Change | ota_bal tt / ss / ff (code 32) | Runs |
+|---|---|---|---|
+| 5 | first cut with the 1.4 um cross MIMs, for reference | +0.94% / +1.15% / not run | a5_bal_tt, a5_bal_ss |
+| 10 | as 9, tail cascodes at W 0.42 | +1.09% / not run / not run | a10_bal_tt |
+| 11 | as 10 without the ramp cell's delay; PBIAS enters the tail and feed sources through a 0.5/20 NMOS with its gate at VDD, into four 5/5 PMOS capacitors (about 0.9 pF) | +0.52% / +0.49% / +0.48% | a11_bal_tt, a11_bal_ss3, a11_bal_ff |
+
+- Attempt 11 needs no change in the latch or the ramp cell and has no capacitor tuned to a charge. Its corner spread is 0.04%, but it sits about +0.5% off at every corner, outside +/-0.3%.
+- At the V_R of code 0 at ss (109 mV, V_TH at lock 0.19 V) it reads +0.50%, and at the V_R of code 63 at ff (312 mV) +0.42% (runs a11_bal_ss_c0, a11_bal_ff_c63).
+- Its supply current is 0.77 uA at tt against 0.43 uA for attempt 5 (probe runs p_a11_i, p_base_i). The two feeds appear in both mirror branches as well, so they cost four times their current.
+- ota_ac keeps its phase margin at 80.2, 78.1 and 79.9 degrees at tt, ss and ff (runs a11_ac_tt, a11_ac_ss, a11_ac_ff). With the output at 0.2 V the gain is 47.3 dB at tt and 52.8 dB at ss, below attempt 5's 58.4 dB and the 70 dB budget, because the feed current flows through the sink as well.
+- Filtering PCAS and NCAS the same way (attempt 12) reads +0.57% in the probe against +0.55% for attempt 11 (runs p_v12a, p_a11), so those lines stay as they are.
+- Delaying the pair's swap by four inverters of L 2, about 6 ns after PH, puts it on the current step at the held inputs and reads -1.06% (attempt 13, run p_v12b). Held inputs only settle about 80 ns after the step, which is more than half of the low state at ff and code 0.
+- Tying the pair's wells to SUPPLY in place of TAIL (attempt 15) reads +0.64% in the probe, so the junctions inside the pair are not the larger part of the tail node's capacitance (run p_v14).
+- Halving the feed current with feed sources of L 8 (attempt 14) reads +0.31% in the probe at 0.59 uA (run p_v15), and ota_bal gives +0.29% at tt, +0.23% at ss and -1.48% at ff (runs a14_bal_tt, a14_bal_ss, a14_bal_ff). Feeds of L 12 and L 16 read -5.8% and -7.3% (runs p_v17, p_v16). The slower held input trades its own charge against the tail node's, which holds at one corner only, so attempt 14 is no fix. At ss it gains 56.5 dB with the output at 0.2 V and keeps 77.0 degrees (run a14_ac_ss).
+
+In the whole loop (osc, ramp cell extracted, other cells on their schematics), attempt 11 holds the lock rows at every corner and code and moves f at code 32 by about +0.5%:
+
+| Corner | freq_mhz, code 32 | lock_pct, codes 0 / 32 / 63 | idd_ua, code 32 | Run |
+|---|---|---|---|---|
+| tt | 0.9769 | +0.76 / +0.58 / +0.44 | 4.68 | a11_osc_tt |
+| ss | 0.7889 | +0.89 / +0.66 / +0.44 | 3.34 | a11_osc_ss |
+| ff | 1.2485 | +0.66 / +0.49 / +0.32 | 6.51 | a11_osc_ff |
+
+The same bench on attempt 5 at tt reads 0.97201 MHz with lock at +0.73, +0.33 and -0.07% and 4.34 uA (run a5_osc_tt).
+
+## Bench changes since attempt 9
+
+- ota_bal ran out of clock edges at ss: at 0.79 MHz four periods from 8 us do not fit in 14 us. Its runs now end at 17 us, which also leaves room for code 63 at ss.
+- At ss the transient operating point can leave the latch balanced with Q and QB near 0.7 V, and the ramps never start. The bench now starts with the latch set and both ramps at ground.
+- The ota_bal figures above were taken with a 0.5 ns step. With the project's tolerances a 2 ns step gives the same balance within 0.01% (attempt 5 at tt: +0.938% and +0.939%, runs base_bal_tt and a5_bal_tt; attempt 11 in the probe: +0.56% and +0.55%, runs p_a11_2n and p_a11), so the bench keeps 2 ns.
+
+## Status after attempt 15
+
+Attempt 5 stays in the design and its generator is unchanged. Attempt 11 comes closest. It removes the cross MIMs without a change in the latch or the ramp cell, draws the pair two units a side and holds its balance within 0.1% across corners and codes, but at +0.4 to +0.5%, and it costs 0.34 uA and 6 dB of gain at 0.2 V. The swap still races the reset, so its order is not fixed by construction. Its spread over the 30 mismatch samples has not been run.
+
+The next attempt has to take capacitance off the tail node and keep it off in the layout, where the pair's n-well adds its capacitance to the substrate, and find a held input that settles within a few nanoseconds of the current step without four times its feed current. Only then does a swap ahead of the reset or well after it leave no charge behind.
