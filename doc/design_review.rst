@@ -143,28 +143,34 @@ yet, the finding stands in ``signoff/pending``.
    * - 1
      - Lock fails at the codes that trim ss: +1.40% at ss, code 1.
      - blocking
-     - Not fixed yet. The amplifier with held mirror inputs (attempt 6 of the note "Loop
-       amplifier matching") removed part of the swap charge but missed the lock row at tt.
-     - Own rows for the lock at codes 0 and 63 are not built yet; listed in
-       ``signoff/pending``.
+     - The lock now holds at both ends of the trim range with the amplifier of attempt 5,
+       whose balance still rests on its tuned cross capacitors (finding 2). The held mirror
+       inputs of attempt 6 removed part of the swap charge but missed the lock row at tt.
+       The lock figure follows f from code to code within 0.15% of f (note "What the lock
+       figure measures").
+     - Own row lock_codes, osc at codes 0 and 63 at every corner: +0.73, +0.83 and +0.84% at
+       code 0 and -0.07, -0.07 and +0.04% at code 63 (tt, ss, ff; schematic, ramp cell
+       extracted).
    * - 2
      - The amplifier's swap moves charge in proportion to fF of drain capacitance; two
        4 fF MIMs cancel it for one V_R only.
      - blocking
-     - Not fixed yet; attempt 6 is recorded with its figures. ota_bal now runs at the
-       loop's operating point (bias, string, ramps, comparators and latch as cells, V_TH
-       held), and the bench of the first circuit stays as ota_bal_sym.
-     - ota_bal and ota_bal_sym block benches (``benches/blocks/odeum_blocks.toml``), tt only
-       so far.
+     - Not fixed yet. Attempts 6 to 15 without the cross capacitors are recorded with their
+       figures in the note "Loop amplifier matching"; the closest reads +0.5% at every corner
+       and code. Most of what remains is the tail node's charge and the bias-line glitches at
+       each swap, which the chopper cannot remove (notes "Tail node charge in the loop
+       amplifier's balance" and "Bias line glitches in the loop amplifier's balance").
+     - ota_bal and ota_bal_sym block benches (``benches/blocks/odeum_blocks.toml``) at tt, ss
+       and ff and at the V_R of codes 0 and 63 for the attempts.
    * - 3
      - The trim range has one code to spare at ss.
      - serious
      - The string is drawn at 0.96% a code (0.95% measured at tt) and re-centred with the
        ramp cell extracted: best codes 29, 4 and 58 at tt, ss and ff (trim). Half a step is 0.475%,
        over the 0.45% aimed at (``signoff/pending``).
-     - Row freq_trimmed (trim bench) on the core with the ramp cell extracted. The trim
-       search on 10 samples at ss and ff has its make target (``trim-samples``) and is not
-       run yet.
+     - Row freq_trimmed (trim bench) on the core with the ramp cell extracted.
+       ``trim-samples`` (outside CI): every one of 10 mismatch samples reaches 0.995 to
+       1.005 MHz at ss (codes 3 to 6) and at ff (codes 57 to 59).
    * - 4
      - BIAS_OK is not sized for mismatch.
      - serious
@@ -244,3 +250,15 @@ unless noted.
 - ``block-currents``: bias 0.83, ramp and string 2.06, loop amplifier 0.43, comparators 0.65
   and latch 0.14 uA, 4.10 uA for the core. The ramp cell is over its planned 1.0 uA by its
   local mirror (0.9 uA), which the total of 4.23 uA with the sequencer still carries.
+- ``crossings``: each block's shortest bench, the trim search at 27 C and 1.8 V, and osc at
+  code 32 and at the trimmed code, at the four crossings of the specification's ranges
+  (ramp cell extracted, the other cells on their schematics). The trimmed codes are 4, 58,
+  59 and 3, the lock at the trimmed code lies between +0.14 and +0.77%, and every block
+  bench meets its row except the ramp bench at ff, 85 C, 1.62 V with low R and C. There
+  its fixed phases let the ramp climb to 1.0 V, where the steering switch pinches off, so
+  droop_pct reads -99.3%. The loop at that crossing peaks at 0.66 V and locks (+0.36%).
+  This is listed in ``signoff/pending``.
+- ``wake-codes``: enable to ready at codes 0 and 63 at every corner lies between 8.9 and
+  23.7 us (ss, code 63), and the first cycle after ready within +0.19% of the settled
+  frequency.
+- ``trim-samples``: see finding 3 of the review of the first circuit.
