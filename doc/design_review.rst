@@ -203,11 +203,12 @@ yet, the finding stands in ``signoff/pending``.
    * - 9
      - CI is over its CPU budget.
      - blocking on a 2-core machine
-     - The osc, drift and step transients start near lock (V_TH from the operating point's
-       V_R), the wake bench ends earlier, and .ci/run prints its CPU time. See the note
-       "CI time".
-     - The CPU time that .ci/run prints, by bench and in all: 282 core-minutes on the clean
-       clone of this revision, over the budget (``signoff/pending``, ci_budget).
+     - The osc, drift, trim and step transients start near lock with V_TH held at 1.82 V_R
+       for 2 us by a bench switch, in place of an operating point and a restart, take their
+       figures from 11 us and end once they are in; reltol is 3e-4, and the loop benches
+       step at 5 ns. See the note "CI time", with the comparison of every figure.
+     - The CPU time that .ci/run prints, by bench and in all: 129 core-minutes and 1050 s of
+       wall time on 8 cores for the clean clone of revision 74ef9b9.
    * - 10
      - VDDA and VDDD are separate pins with no level shifter.
      - minor
@@ -261,4 +262,10 @@ unless noted.
 - ``wake-codes``: enable to ready at codes 0 and 63 at every corner lies between 8.9 and
   23.7 us (ss, code 63), and the first cycle after ready within +0.19% of the settled
   frequency.
+- ``wake-samples``: the wake bench on the 30 mismatch samples at tt fails in 8. In 7 the
+  latch rings at about 430 MHz when BIAS_OK releases it with V_TH and both ramps at ground,
+  so READY rises 2.9 to 4.6 us after EN on a burst of false cycles, and sample 29 reads
+  +1.22% for its first cycle. The other 22 samples are ready within 11.8 to 15.4 us (note
+  "The latch rings at wake-up in some mismatch samples"). This is listed in
+  ``signoff/pending``.
 - ``trim-samples``: see finding 3 of the review of the first circuit.

@@ -21,22 +21,41 @@ The loop amplifier works large-signal on the sawtooth, so its offset and the imb
 
 The comparator and the ramp cell are drawn in Magic and signed off on their own extracted netlists. The macro's configuration, `signoff/odeum_wake.toml`, simulates the extracted ramp cell and the schematics of the other cells (xschem leaf cells with junction areas and wire-load estimates, the hand-written core and the synthesised sequencer on sky130_fd_sc_hd transistors). The comparator's extracted view is not in it yet, because it moves the lock past its row (note "The extracted comparator moves the lock"). The loop amplifier is not drawn. Corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and cap high), ff (1.98 V, 85 C, res and cap low).
 
-The figures below come from `signoff sim` runs of this revision, one bench at a time, named in the last column. Every other row of the specification is judged by `signoff run` in CI, which prints each row's figures and writes them to `build/signoff/odeum_wake/spec/table.md`.
+Every figure below comes from the `signoff run` of the clean-clone `.ci/run` of revision 74ef9b9 (schematic with the ramp cell extracted), except the drawn cells' own rows, which judge their extracted netlists in their own configurations.
 
-| Row | Limit | tt | ss | ff | Run |
-|---|---|---|---|---|---|
-| Frequency at middle code 32 | 0.70 to 1.45 MHz (tt 0.90 to 1.10) | 0.9720 MHz | 0.7850 MHz | 1.2408 MHz | osc, ramp extracted |
-| Lock, mean of the active ramp against V_R, code 32 | +/-1% | +0.34% | +0.36% | +0.44% | osc, ramp extracted |
-| Frequency at the best trim code, 27 C, 1.8 V | 0.995 to 1.005 MHz | 0.9999 (code 29) | 0.9975 (code 4) | 1.0007 (code 58) | trim, ramp extracted |
-| Untrimmed spread, sigma/mean of 30 samples | 1% | 0.65% | | | osc on 30 samples, ramp extracted |
-| Core current at code 32 | | 4.34 uA | 3.06 uA | 6.08 uA | osc, ramp extracted |
-| BIAS_OK on 30 mismatch samples, latest | 5 us | 3.65 us | | | bias_start on 30 samples, schematic |
-| Comparator delay, worse of the lowest and highest V_TH | 100 ns | 69.0 ns | 97.9 ns | 50.5 ns | comp, extracted |
-| Ramp linearity, worse of VA and VB | +/-1% | +0.19% | +0.55% | +0.15% | ramp, extracted |
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Frequency at middle code 32 (function) | 0.70 to 1.45 MHz (tt 0.90 to 1.10) | 0.9720 MHz | 0.7851 MHz | 1.2408 MHz |
+| Lock at code 32, mean of VACT against V_R (lock) | +/-1% | +0.33% | +0.36% | +0.44% |
+| Lock at codes 0 and 63 (own row lock_codes) | +/-1% | +0.73%, -0.07% | +0.83%, -0.08% | +0.85%, +0.03% |
+| Frequency at the best trim code, 27 C, 1.8 V (freq_trimmed) | 0.995 to 1.005 MHz | 0.9999 MHz (code 29) | 0.9975 MHz (code 4) | 1.0008 MHz (code 58) |
+| Untrimmed spread, sigma/mean of 30 samples at tt (spread) | 1% | 0.65% | | |
+| Drift against 27 C and 1.8 V at code 32, -40 to 85 C, 1.62 to 1.98 V (drift) | +/-4% | -3.03 to +2.63% over all corners | | |
+| Running current, macro after ready (run_current) | 6 uA | 4.47 uA | | |
+| Core current at code 32 (osc) | | 4.34 uA | 3.06 uA | 6.08 uA |
+| Power-down current (pd_current) | 50 nA | | | 6.1 nA |
+| Enable to ready (wake_time) | 25 us | 14.35 us | 19.08 us | 11.08 us |
+| First cycle after ready against settled (wake_freq) | +/-1% | +0.051% | +0.040% | +0.055% |
+| Overshoot after a four-code step (step_overshoot) | 10% | 0.031% | 0.084% | 0.035% |
+| Ringing, cycles 30 to 40 after the step (step_ringing) | 2% | 0.056% | 0.149% | 0.050% |
+| Amplifier phase margin (ota_stability, schematic) | 60 deg | 77.1 deg | 76.2 deg | 76.6 deg |
+| Bias start-up (bias_startup) | 5 us | 2.59 us | 4.02 us | 1.56 us |
+| BIAS_OK on 30 mismatch samples at tt, latest (own row bias_ok_samples) | 5 us | 3.64 us | | |
+| Sequencer bench failures (seq_bench) | 0 | 0 | | |
+| Period jitter estimate (jitter, stretch) | 0.1% | 0.162% | 0.178% | 0.147% |
+| Comparator delay (comp_function, odeum_comp extracted) | 100 ns | 69.0 ns | 97.9 ns | 50.5 ns |
+| Ramp linearity, worse of VA and VB (ramp_function, odeum_ramp extracted) | +/-1% | +0.19% | +0.55% | +0.15% |
 
-The `signoff run` of the clean-clone `.ci/run` of this revision judged the other rows as follows (worst of the corners, ramp cell extracted): drift -3.04 to +2.62% against +/-4%, running current 4.47 uA at tt against 6 uA, power-down current 6.3 nA at ff against 50 nA, enable to ready 11.1 to 19.1 us against 25 us, first cycle after ready within 0.056%, step overshoot 0.012% and ringing 0.015% of the step, phase margin 76.2 to 77.1 deg, bias start-up 1.57 to 4.01 us, and the sequencer bench without failures.
+lock_pct is the mean of VACT against the mean of V_R, the amplifier's balance at its own pins. It follows f from code to code within 0.15% of f, but f sits 1.1 to 1.5% further below k / (4 R_T C) than it says, mostly because STEER dumps the old peak onto each new ramp (note "What the lock figure measures").
 
-The core current with the extracted ramp cell is 0.25 uA above the first circuit's 4.10 uA at tt (osc), which has not been traced yet. Stretch rows, drift and jitter, stand as unmet in `signoff/pending` with the first circuit's figures. The runs outside CI (the crossings of the specification's ranges, wake at codes 0 and 63 and on mismatch samples, and the trim search on mismatch samples) have make targets (`crossings`, `wake-codes`, `wake-samples`, `trim-samples`) but were not run on this revision. The first circuit's design-review runs are in `doc/runs`.
+Runs outside CI are recorded in `doc/runs` by their make targets. They ran between revisions a2fc91b and 74ef9b9, whose netlists are the same and whose bench changes move no figure by more than 0.013% of f (note "CI time").
+
+- `make crossings`: at the four crossings of the specification's ranges the trim search at 27 C and 1.8 V finds codes 4, 58, 59 and 3, and the lock at the trimmed code lies within +0.14 to +0.77%. Every block bench meets its row except the ramp bench at ff, 85 C, 1.62 V with low R and C, whose fixed phases drive the ramp to 1.0 V (listed in `signoff/pending`). The comparator there runs on its schematic.
+- `make wake-codes`: at codes 0 and 63 at every corner, enable to ready takes 8.9 to 23.7 us and the first cycle after ready lies within +0.19%.
+- `make wake-samples`: 8 of the 30 mismatch samples at tt fail. In 7 the latch rings when BIAS_OK releases it and READY rises on false cycles (note "The latch rings at wake-up in some mismatch samples", listed in `signoff/pending`).
+- `make trim-samples`: every one of 10 mismatch samples reaches 0.995 to 1.005 MHz at ss and at ff (trim search at 27 C and 1.8 V).
+
+Stretch rows, drift and jitter, stand as unmet in `signoff/pending`. The first circuit's design-review runs are also in `doc/runs`.
 
 ![Ramps, V_TH, V_R and CLK_RAW at tt, middle code, from make osc (schematic)](doc/img/osc_typical.png)
 
@@ -77,7 +96,21 @@ Two commands do all the set-up on a fresh machine of this kind (they install the
 
 `make signoff` runs the project's sign-off, `signoff run signoff/odeum_wake.toml`, which the project needs as a tool. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means that what failed is on the pending list, `signoff/pending`, with its reason. CI (`.ci/run`) builds everything from source (netlists, the sequencer and the layouts), runs the tests and `make osc`, runs the whole sign-off on each configuration in `signoff/` (odeum_wake, odeum_comp, odeum_ramp, odeum_ota), and prints the pending list, the CPU time of the ngspice runs by bench, its wall time and its CPU time.
 
-The osc, drift and step transients start near lock (note "CI time"), which cut each osc run from 40 us to 22 us of simulated time with no figure moving by a tenth of its margin. The spread row (30 osc runs), the drift row (24 transients) and the step bench (124 us at each corner) still take most of the CPU. The last `.ci/run` on a clean clone of this revision took 2270 s of wall time on 8 cores and 16928 s of CPU time (282 core-minutes), which is above the 150 core-minutes aimed at, so a 2-core machine would need about 140 minutes. Of the 12223 s that ngspice spent in analysis, the osc bench took 4620 s (33 runs with the spread samples), step 1697 s (3), wake 1675 s (3), drift 1537 s (12 runs of two transients), trim 1000 s (8), bias_start 898 s (33 with its samples), pd 470 s, jitter 203 s and the drawn cells' benches 30 s.
+The osc, drift, trim and step benches start near lock: a bench switch holds V_TH at 1.82 V_R for the first 2 us, the figures are taken from 11 us, and each run ends once its window is in (note "CI time", with the comparison that shows no figure moving by a tenth of its margin). The clean-clone `.ci/run` of revision 74ef9b9 took 1050 s of wall time on 8 cores and 7752 s of CPU time (129 core-minutes, against the 150 aimed at), so a 2-core machine needs about 65 minutes. The analysis time of its ngspice runs, bench by bench:
+
+| Bench | Runs | Analysis time |
+|---|---|---|
+| osc (corners, codes 0 and 63, 30 spread samples) | 39 | 2181 s |
+| step | 3 | 1358 s |
+| drift (two transients a run) | 12 | 1228 s |
+| wake | 3 | 1126 s |
+| bias_start (corners and 30 samples) | 33 | 746 s |
+| trim | 8 | 439 s |
+| jitter | 3 | 188 s |
+| osc of the main job (`make osc`, tt and codes 0 and 63) | 3 | 163 s |
+| pd | 1 | 143 s |
+| drawn cells' own benches (comp, ramp) and ota_ac | 12 | 30 s |
+| all | | 7603 s |
 
 ## Layout of the repository
 

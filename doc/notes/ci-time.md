@@ -46,6 +46,10 @@ Spread (0.6477% against 0.6478%), drift (at most 0.005% of f), bias start-up, BI
 
 The preset at 1.82 V_R with the window from 11 us was then compared with the preset at 1.85 V_R and the window from 14 us, osc at tt, ss and ff and at codes 0, 32 and 63 (`signoff sim` of a copy of the deck that prints both windows). The largest moves are -0.009% of f at ss and ff, code 0, +0.013% of f at ss, code 63, and +0.009% of lock at ff, code 0, against a tenth of the lock_codes margin of 0.016%. drift at ss moved by at most 0.008% (2.523, 2.626, -3.024 and -3.010% against 2.521, 2.623, -3.031 and -3.016%).
 
+### Result
+
+The clean-clone `.ci/run` of revision 74ef9b9 took 1050 s of wall time on 8 cores and 7752 s of CPU time (129 core-minutes), against 282 core-minutes before. Its figures against those of the clean-clone run of 77f05d8 moved by at most 0.07 of a row's margin (step_ringing at ss, 0.013% to 0.149%); freq_trimmed moved by at most 0.020 of its margin (ss) and the lock rows by at most 0.011.
+
 ### Tried and left out
 
 | Change | Result |
