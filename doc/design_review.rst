@@ -24,7 +24,8 @@ Findings of the first review
      - blocking
      - 1.000 MHz at typical on code 29, 64 geometric taps (q = 1.009), string 2 um wide.
      - Row freq_trimmed (trim bench) at every corner, on the schematic until the core is
-       drawn. The crossings of passives against transistors are not run yet.
+       drawn. ``crossings`` (outside CI) trims the four crossings of passives against
+       transistors to codes 4, 58, 59 and 3.
    * - 2
      - The amplifier works large-signal, so a source-sink imbalance e of its mirrors moves
        f by e/2 and its offset by V_os / V_R.
@@ -59,7 +60,9 @@ Findings of the first review
      - BIAS_OK detector holds the latch, both ramps and the sequencer in reset; the
        amplifier presets V_TH to V_R as a follower; the latch gates S with PH and R with PHB.
      - Rows wake_time and wake_freq at every corner; ``wake-supply-ramp`` (outside CI).
-       Wake at codes 0 and 63 and on the mismatch samples is not run yet.
+       ``wake-codes`` (outside CI) meets both rows at codes 0 and 63 at every corner.
+       ``wake-samples`` (outside CI) finds the latch ringing at release in 7 of 30 mismatch
+       samples, because V_TH and both ramps still sit at ground (``signoff/pending``).
    * - 7
      - Power-up with EN high left the sequencer uncleared.
      - serious

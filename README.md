@@ -96,7 +96,7 @@ Two commands do all the set-up on a fresh machine of this kind (they install the
 
 `make signoff` runs the project's sign-off, `signoff run signoff/odeum_wake.toml`, which the project needs as a tool. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means that what failed is on the pending list, `signoff/pending`, with its reason. CI (`.ci/run`) builds everything from source (netlists, the sequencer and the layouts), runs the tests and `make osc`, runs the whole sign-off on each configuration in `signoff/` (odeum_wake, odeum_comp, odeum_ramp, odeum_ota), and prints the pending list, the CPU time of the ngspice runs by bench, its wall time and its CPU time.
 
-The osc, drift, trim and step benches start near lock: a bench switch holds V_TH at 1.82 V_R for the first 2 us, the figures are taken from 11 us, and each run ends once its window is in (note "CI time", with the comparison that shows no figure moving by a tenth of its margin). The clean-clone `.ci/run` of revision 74ef9b9 took 1050 s of wall time on 8 cores and 7752 s of CPU time (129 core-minutes, against the 150 aimed at), so a 2-core machine needs about 65 minutes. The analysis time of its ngspice runs, bench by bench:
+The osc, drift, trim and step benches start near lock: a bench switch holds V_TH at 1.82 V_R for the first 2 us. osc, drift and trim take their figures from 11 us and end once the window is in, and the step bench steps the code at 14 and 69 us (note "CI time", with the comparison that shows no figure moving by a tenth of its margin). The clean-clone `.ci/run` of revision 74ef9b9 took 1050 s of wall time on 8 cores and 7752 s of CPU time (129 core-minutes, against the 150 aimed at), so a 2-core machine needs about 65 minutes. The analysis time of its ngspice runs, bench by bench:
 
 | Bench | Runs | Analysis time |
 |---|---|---|
