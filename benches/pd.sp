@@ -10,7 +10,7 @@ vsupply_d supply_d 0 {vdd}
 rsupply_d supply_d vddd 2
 
 * CONTROLS
-* EN falls well after ready, so the core is powered down by the sequencer
+* EN falls about 4 us after ready at ff, so the core is powered down by the sequencer
 ven en_src 0 pwl(0 0 1u 0 1.01u {vdd} 16u {vdd} 16.01u 0)
 ren en_src en 10k
 vt5 t5_src 0 {vdd}

@@ -211,7 +211,8 @@ yet, the finding stands in ``signoff/pending``.
        figures from 11 us and end once they are in; reltol is 3e-4, and the loop benches
        step at 5 ns. See the note "CI time", with the comparison of every figure.
      - The CPU time that .ci/run prints, by bench and in all: 129 core-minutes and 1050 s of
-       wall time on 8 cores for the clean clone of revision 74ef9b9.
+       wall time on 8 cores for the clean clone of revision 74ef9b9, and 137 core-minutes
+       and 1115 s for 4126aa3 with the same netlists and benches.
    * - 10
      - VDDA and VDDD are separate pins with no level shifter.
      - minor

@@ -347,10 +347,8 @@ proc trunk_clear {x low high net} {
 }
 
 foreach net $trunk_nets {
-    set xs {}
     set ys {}
     foreach channel $channels_of($net) {
-        lappend xs {*}$vias($channel,$net)
         lappend ys $tracks($channel,$net)
     }
     set low [tcl::mathfunc::min {*}$ys]

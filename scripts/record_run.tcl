@@ -14,6 +14,15 @@ proc read_text {path} {
   return $text
 }
 
+# signoff sim with its output. It also exits non-zero when a row misses, which a
+# record must show rather than stop at, so only a run that did not finish is an error.
+proc sim {what args} {
+  if {[catch {exec signoff sim {*}$args 2>@1} output] && ![regexp -line {^Not a sign-off\.} $output]} {
+    error "signoff sim $what failed: $output"
+  }
+  return $output
+}
+
 # One bench at one corner; returns the run's log text. Runs that go side by side
 # need their own folders, given as -out FOLDER.
 proc simulate {config bench corner args} {
@@ -23,12 +32,7 @@ proc simulate {config bench corner args} {
     set out [lindex $args 1]
     set args [lrange $args 2 end]
   }
-  # signoff sim also exits non-zero when a row misses, which a record must show rather
-  # than stop at. Only a run that did not finish is an error.
-  if {[catch {exec signoff sim $config $bench --corner $corner --samples 0 --out $out {*}$args 2>@1} output]
-      && ![regexp -line {^Not a sign-off\.} $output]} {
-    error "signoff sim $bench at $corner failed: $output"
-  }
+  set output [sim "$bench at $corner" $config $bench --corner $corner --samples 0 --out $out {*}$args]
   # A run with --at parameters has them in its folder name
   # Command benches leave command.log, decks run.log
   set logs [glob -nocomplain [file join $out spec $bench $corner* run.log] [file join $out spec $bench $corner* command.log]]
@@ -165,10 +169,7 @@ switch -- $run {
   wake_samples {
     # The wake bench on the 30 fixed-seed mismatch samples at tt
     set out [file join build runs wake_samples]
-    if {[catch {exec signoff sim $config wake --corner tt --samples 30 -j 3 --out $out 2>@1} output]
-        && ![regexp -line {^Not a sign-off\.} $output]} {
-      error "signoff sim wake on 30 samples failed: $output"
-    }
+    sim "wake on 30 samples" $config wake --corner tt --samples 30 -j 3 --out $out
     set lines [list "| Sample | ready_us | ferr_pct |" "|---|---|---|"]
     set worst_ready 0.0
     set worst_error 0.0
@@ -188,10 +189,7 @@ switch -- $run {
     # The trim search on 10 fixed-seed mismatch samples at one corner
     set corner [lindex $argv 1]
     set out [file join build runs trim_samples_$corner]
-    if {[catch {exec signoff sim $config trim --corner $corner --samples 10 -j 3 --at temp=27 --at vdd=1.8 --out $out 2>@1} output]
-        && ![regexp -line {^Not a sign-off\.} $output]} {
-      error "signoff sim trim on 10 samples at $corner failed: $output"
-    }
+    sim "trim on 10 samples at $corner" $config trim --corner $corner --samples 10 -j 3 --at temp=27 --at vdd=1.8 --out $out
     set lines [list "| Sample | best code | freq_best_mhz | within 0.995 to 1.005 MHz |" "|---|---|---|---|"]
     set logs [lsort -dictionary [glob -nocomplain [file join $out spec trim ${corner}_*sample_* command.log]]]
     if {[llength $logs] != 10} { error "expected 10 sample logs, found [llength $logs]" }

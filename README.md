@@ -96,21 +96,21 @@ Two commands do all the set-up on a fresh machine of this kind (they install the
 
 `make signoff` runs the project's sign-off, `signoff run signoff/odeum_wake.toml`, which the project needs as a tool. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means that what failed is on the pending list, `signoff/pending`, with its reason. CI (`.ci/run`) builds everything from source (netlists, the sequencer and the layouts), runs the tests and `make osc`, runs the whole sign-off on each configuration in `signoff/` (odeum_wake, odeum_comp, odeum_ramp, odeum_ota), and prints the pending list, the CPU time of the ngspice runs by bench, its wall time and its CPU time.
 
-The osc, drift, trim and step benches start near lock: a bench switch holds V_TH at 1.82 V_R for the first 2 us. osc, drift and trim take their figures from 11 us and end once the window is in, and the step bench steps the code at 14 and 69 us (note "CI time", with the comparison that shows no figure moving by a tenth of its margin). The clean-clone `.ci/run` of revision 74ef9b9 took 1050 s of wall time on 8 cores and 7752 s of CPU time (129 core-minutes, against the 150 aimed at), so a 2-core machine needs about 65 minutes. The analysis time of its ngspice runs, bench by bench:
+The osc, drift, trim and step benches start near lock: a bench switch holds V_TH at 1.82 V_R for the first 2 us. osc, drift and trim take their figures from 11 us and end once the window is in, and the step bench steps the code at 14 and 69 us (note "CI time", with the comparison that shows no figure moving by a tenth of its margin). The clean-clone `.ci/run` of revision 4126aa3 took 1115 s of wall time on 8 cores and 8222 s of CPU time (137 core-minutes, against the 150 aimed at), so a 2-core machine needs about 70 minutes. The run of 74ef9b9, with the same netlists and benches, took 1050 s and 129 core-minutes. The analysis time of the ngspice runs of 4126aa3, bench by bench:
 
 | Bench | Runs | Analysis time |
 |---|---|---|
-| osc (corners, codes 0 and 63, 30 spread samples) | 39 | 2181 s |
-| step | 3 | 1358 s |
-| drift (two transients a run) | 12 | 1228 s |
-| wake | 3 | 1126 s |
-| bias_start (corners and 30 samples) | 33 | 746 s |
-| trim | 8 | 439 s |
-| jitter | 3 | 188 s |
-| osc of the main job (`make osc`, tt and codes 0 and 63) | 3 | 163 s |
-| pd | 1 | 143 s |
+| osc (corners, codes 0 and 63, 30 spread samples) | 39 | 2274 s |
+| step | 3 | 1461 s |
+| drift (two transients a run) | 12 | 1285 s |
+| wake | 3 | 1189 s |
+| bias_start (corners and 30 samples) | 33 | 806 s |
+| trim | 8 | 476 s |
+| jitter | 3 | 213 s |
+| pd | 1 | 172 s |
+| osc of the main job (`make osc`, tt and codes 0 and 63) | 3 | 162 s |
 | drawn cells' own benches (comp, ramp) and ota_ac | 12 | 30 s |
-| all | | 7603 s |
+| all | | 8068 s |
 
 ## Layout of the repository
 

@@ -48,7 +48,7 @@ The preset at 1.82 V_R with the window from 11 us was then compared with the pre
 
 ### Result
 
-The clean-clone `.ci/run` of revision 74ef9b9 took 1050 s of wall time on 8 cores and 7752 s of CPU time (129 core-minutes), against 282 core-minutes before. Its figures against those of the clean-clone run of 77f05d8 moved by at most 0.07 of a row's margin (step_ringing at ss, 0.013% to 0.149%); freq_trimmed moved by at most 0.020 of its margin (ss) and the lock rows by at most 0.011.
+The clean-clone `.ci/run` of revision 74ef9b9 took 1050 s of wall time on 8 cores and 7752 s of CPU time (129 core-minutes), against 282 core-minutes before. The run of 4126aa3, with the same netlists and benches, took 1115 s and 137 core-minutes, so the CPU time varies by about 6% from run to run. Its figures against those of the clean-clone run of 77f05d8 moved by at most 0.07 of a row's margin (step_ringing at ss, 0.013% to 0.149%); freq_trimmed moved by at most 0.020 of its margin (ss) and the lock rows by at most 0.011.
 
 ### Tried and left out
 
