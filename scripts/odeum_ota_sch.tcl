@@ -17,7 +17,6 @@ set ota_cas_l 2
 set ota_pmos_w 4
 set ota_pmos_l 8
 set ota_ci_side 18.6
-set ota_neutral_side 1.4
 
 # LOOP AMPLIFIER
 sheet_begin odeum_ota_sch.tcl -400
@@ -46,8 +45,17 @@ mos nfet MSF [cx 2] [ry 7] 0.42 0.15 OUT PRE INNI VSS "follower feedback"
 # Tail
 mos pfet MSW [cx 1] [ry 0] 1 0.35 SUPPLY ENB VDD VDD "power-down switch"
 for {set i 1} {$i <= $ota_tail_units} {incr i} {
-    mos pfet MT$i [cx [expr {1 + $i}]] [ry -1] 2 4 TAILC PBIAS SUPPLY VDD [expr {$i == 1 ? "tail units, B I_tail = 2 C_I V_R / tau" : ""}]
-    mos pfet MTC$i [cx [expr {1 + $i}]] [ry 0] 2 1 TAIL PCAS TAILC VDD [expr {$i == 1 ? "tail cascodes" : ""}]
+    mos pfet MT$i [cx [expr {1 + $i}]] [ry -1] 2 4 TAILC PBIASI SUPPLY VDD [expr {$i == 1 ? "tail units, B I_tail = 2 C_I V_R / tau" : ""}]
+    mos pfet MTC$i [cx [expr {1 + $i}]] [ry 0] 0.42 1 TAIL PCAS TAILC VDD [expr {$i == 1 ? "tail cascodes narrow: TAIL charge moves balance 0.11%/fF" : ""}]
+}
+
+# PBIAS filter
+# The shared bias lines jump by a few mV at every swap, and a weak-inversion tail
+# follows PBIAS exponentially. The tail and feed sources take PBIAS through a long
+# NMOS held on, into about 0.9 pF of PMOS gate.
+mos nfet MRF [cx 4] [ry -3] 0.5 20 PBIASI VDD PBIAS VSS "series resistor, tens of MOhm, no DC drop"
+for {set i 1} {$i <= 4} {incr i} {
+    mos pfet MCF$i [cx [expr {4 + $i}]] [ry -3] 5 5 VDD PBIASI VDD VDD [expr {$i == 1 ? "filter capacitors, 0.22 pF each" : ""}]
 }
 
 # Chopper phases
@@ -72,34 +80,49 @@ mos nfet MKB1 [cx 4] [ry 8] 0.42 0.15 G2 CB INP VSS ""
 mos nfet MKB2 [cx 5] [ry 8] 0.42 0.15 G1 CB INNI VSS ""
 
 # Input pair
-mos pfet M1 [cx 2] [ry 1] $ota_pair_w $ota_pair_l X1 G1 TAIL TAIL "chopped pair, small for VR kick"
-mos pfet M2 [cx 3] [ry 1] $ota_pair_w $ota_pair_l X2 G2 TAIL TAIL ""
+# Two units a side, drawn in common centroid
+mos pfet M1_1 [cx 2] [ry 1] $ota_pair_w $ota_pair_l X1 G1 TAIL TAIL "chopped pair, small for VR kick"
+mos pfet M1_2 [cx 3] [ry 1] $ota_pair_w $ota_pair_l X1 G1 TAIL TAIL ""
+mos pfet M2_1 [cx 4] [ry 1] $ota_pair_w $ota_pair_l X2 G2 TAIL TAIL ""
+mos pfet M2_2 [cx 5] [ry 1] $ota_pair_w $ota_pair_l X2 G2 TAIL TAIL ""
 
 # Output chopper at the pair drains
-mos nfet MKA3 [cx 2] [ry 9] 0.42 0.15 D1 CA X1 VSS "drain swap, mirrors unchopped"
-mos nfet MKA4 [cx 3] [ry 9] 0.42 0.15 D2 CA X2 VSS ""
-mos nfet MKB3 [cx 4] [ry 9] 0.42 0.15 D2 CB X1 VSS ""
-mos nfet MKB4 [cx 5] [ry 9] 0.42 0.15 D1 CB X2 VSS ""
+mos nfet MKA3 [cx 2] [ry 9] 0.42 0.15 F1 CA X1 VSS "drain swap onto the fold nodes"
+mos nfet MKA4 [cx 3] [ry 9] 0.42 0.15 F2 CA X2 VSS ""
+mos nfet MKB3 [cx 4] [ry 9] 0.42 0.15 F2 CB X1 VSS ""
+mos nfet MKB4 [cx 5] [ry 9] 0.42 0.15 F1 CB X2 VSS ""
 
-# Neutralization
-# Every pair drain carries a charge toward the source mirror at the swap, in proportion to
-# its swing. A cap from each drain to the opposite gate returns a charge in proportion to
-# the ramp, which cancels it at tt and splits the residue between ss and ff.
-mim CN1 [cx 6] [ry 8] $ota_neutral_side $ota_neutral_side X1 G2 "about 4 fF, bottom plate on the gate"
-mim CN2 [cx 7] [ry 8] $ota_neutral_side $ota_neutral_side X2 G1 ""
+# Fold
+# The pair drains land on F1 and F2, the sources of wide fold cascodes that a feed
+# current keeps on, so both drains sit at one potential across the swap and carry
+# no charge between the mirror inputs. No capacitor cancels a swap charge.
+mos nfet MF1 [cx 6] [ry 8] 12 0.3 A1 NCAS F1 VSS "wide, low r_s at F1 for the drain current step"
+mos nfet MF2 [cx 7] [ry 8] 12 0.3 A2 NCAS F2 VSS ""
+
+# Feed sources, swapped at PH like the mirror units so that their mismatch changes sign
+mos pfet MB1 [cx 15] [ry -2] 1 4 UB1 PBIASI SUPPLY VDD "feed, a quarter of the tail, keeps MF on"
+mos pfet MB2 [cx 16] [ry -2] 1 4 UB2 PBIASI SUPPLY VDD ""
+mos pfet MWA7 [cx 15] [ry -1] 0.42 0.35 B1 CB UB1 VDD "feed swap at the cascode sources"
+mos pfet MWA8 [cx 16] [ry -1] 0.42 0.35 B2 CB UB2 VDD ""
+mos pfet MWB7 [cx 17] [ry -1] 0.42 0.35 B2 CA UB1 VDD ""
+mos pfet MWB8 [cx 18] [ry -1] 0.42 0.35 B1 CA UB2 VDD ""
+mos pfet MBC1 [cx 15] [ry 0] 1 1 A1 PCAS B1 VDD "feed cascodes"
+mos pfet MBC2 [cx 16] [ry 0] 1 1 A2 PCAS B2 VDD ""
+mos nfet MPA1 [cx 17] [ry 1] 0.42 0.15 A1 ENB VSS VSS "mirror gates off in power-down"
+mos nfet MPA2 [cx 18] [ry 1] 0.42 0.15 A2 ENB VSS VSS ""
 
 # NMOS mirrors 1:1 with low-voltage cascodes
 # The two bottom units of each mirror trade places under the cascodes at every ramp swap,
 # so their mismatch changes sign with the ramp. Both cascode sources sit at the same
 # voltage, which keeps the mirror continuous across the swap.
-mos nfet MN1C [cx 2] [ry 2] $ota_cas_w $ota_cas_l D1 NCAS S1 VSS "cascode, pole g_mc / C_S"
+mos nfet MN1C [cx 2] [ry 2] $ota_cas_w $ota_cas_l F1 NCAS S1 VSS "cascode, pole g_mc / C_S"
 mos nfet MN3C [cx 3] [ry 2] $ota_cas_w $ota_cas_l OUT NCAS S3 VSS "sink cascode, out to 0.2 V"
-mos nfet MN1 [cx 2] [ry 3] $ota_nmos_w $ota_nmos_l U1 D1 VSS VSS "weak inversion, pole above UGF"
-mos nfet MN3 [cx 3] [ry 3] $ota_nmos_w $ota_nmos_l U3 D1 VSS VSS "B = 1, swapped with MN1"
-mos nfet MN2C [cx 4] [ry 2] $ota_cas_w $ota_cas_l D2 NCAS S2 VSS ""
+mos nfet MN1 [cx 2] [ry 3] $ota_nmos_w $ota_nmos_l U1 A1 VSS VSS "weak inversion, pole above UGF"
+mos nfet MN3 [cx 3] [ry 3] $ota_nmos_w $ota_nmos_l U3 A1 VSS VSS "B = 1, swapped with MN1"
+mos nfet MN2C [cx 4] [ry 2] $ota_cas_w $ota_cas_l F2 NCAS S2 VSS ""
 mos nfet MN4C [cx 5] [ry 2] $ota_cas_w $ota_cas_l PD NCAS S4 VSS ""
-mos nfet MN2 [cx 4] [ry 3] $ota_nmos_w $ota_nmos_l U2 D2 VSS VSS ""
-mos nfet MN4 [cx 5] [ry 3] $ota_nmos_w $ota_nmos_l U4 D2 VSS VSS ""
+mos nfet MN2 [cx 4] [ry 3] $ota_nmos_w $ota_nmos_l U2 A2 VSS VSS ""
+mos nfet MN4 [cx 5] [ry 3] $ota_nmos_w $ota_nmos_l U4 A2 VSS VSS ""
 
 # Mirror swap switches, make before break
 mos nfet MWA1 [cx 2] [ry 4] 0.42 0.15 S1 CBB U1 VSS "low-voltage nodes, small drop"
@@ -130,9 +153,9 @@ mos nfet MPD [cx [expr {$column + 3}]] [ry 1] 0.42 0.15 OUT ENB VSS VSS "output 
 mim CI [cx [expr {$column + 4}]] [ry 3] $ota_ci_side $ota_ci_side OUT VSS "C_I 0.7 pF, tau 1.4 us for the wake budget"
 
 wire_load CW1 [cx 1] [ry 2] 1f TAIL
-wire_load CW2 [cx 1] [ry 3] 1f D1
-wire_load CW3 [cx 4] [ry 1] 1f D2
-wire_load CW4 [cx 5] [ry 1] 2f PD
+wire_load CW2 [cx 1] [ry 3] 1f A1
+wire_load CW3 [cx 14] [ry 2] 1f A2
+wire_load CW4 [cx 14] [ry 3] 2f PD
 wire_load CW5 [cx 6] [ry 1] 1f INNI
 wire_load CW6 [cx 7] [ry 1] 5f OUT
 wire_load CW7 [cx 12] [ry 0] 1f G1
@@ -143,4 +166,6 @@ wire_load CW11 [cx 13] [ry 0] 2f CA
 wire_load CW12 [cx 13] [ry 1] 2f CB
 wire_load CW13 [cx 13] [ry 2] 2f CAB
 wire_load CW14 [cx 13] [ry 3] 2f CBB
+wire_load CW15 [cx 14] [ry 0] 1f F1
+wire_load CW16 [cx 14] [ry 1] 1f F2
 sheet_end odeum_ota

@@ -137,23 +137,34 @@ ports {ipin S ipin R ipin EN ipin BIAS_OK opin PH opin PHB opin CLK iopin VDD io
 nand2 URN 0 0 EN BIAS_OK RUN_B {comment_p "min logic, PMOS L for leakage"}
 inv URI 2 0 RUN_B RUN
 
-# Q side: Q = !(S & PH | QB), so S acts only while A charges
-mos pfet MQP1 [cx 0] [ry 3] 0.42 0.35 QP S VDD "AOI21, S gated by PH"
-mos pfet MQP2 [cx 1] [ry 3] 0.42 0.35 QP PH VDD ""
-mos pfet MQP3 [cx 2] [ry 3] 0.42 0.35 Q QB QP ""
-mos nfet MQN1 [cx 0] [ry 4] 0.42 0.15 Q S QN ""
-mos nfet MQN2 [cx 1] [ry 4] 0.42 0.15 QN PH VSS ""
-mos nfet MQN3 [cx 2] [ry 4] 0.42 0.15 Q QB VSS ""
+# Each input acts only while the other is low, so S and R high together hold the
+# latch. At wake-up both comparators can read their grounded ramp above a V_TH that
+# still sits at ground; a latch that obeyed either input would then ring through its
+# own phase gating.
+inv USI 4 0 S SB
+inv URI2 5 0 R RB
 
-# QB side: QB = !(R & PHB | Q | RUN_B), held low in reset so A starts first
-mos pfet MBP1 [cx 4] [ry 3] 0.84 0.35 BP R VDD "AOI211, wider for three in series"
-mos pfet MBP2 [cx 5] [ry 3] 0.84 0.35 BP PHB VDD ""
-mos pfet MBP3 [cx 6] [ry 3] 0.84 0.35 BP2 Q BP ""
-mos pfet MBP4 [cx 7] [ry 3] 0.84 0.35 QB RUN_B BP2 ""
-mos nfet MBN1 [cx 4] [ry 4] 0.42 0.15 QB R BN ""
-mos nfet MBN2 [cx 5] [ry 4] 0.42 0.15 BN PHB VSS ""
-mos nfet MBN3 [cx 6] [ry 4] 0.42 0.15 QB Q VSS ""
-mos nfet MBN4 [cx 7] [ry 4] 0.42 0.15 QB RUN_B VSS ""
+# Q side: Q = !(S & PH & RB | QB), so S acts only while A charges and B sits below V_TH
+mos pfet MQP1 [cx 0] [ry 3] 0.42 0.35 QP S VDD "AOI, S gated by PH and by R low"
+mos pfet MQP2 [cx 1] [ry 3] 0.42 0.35 QP PH VDD ""
+mos pfet MQP4 [cx 2] [ry 3] 0.42 0.35 QP RB VDD ""
+mos pfet MQP3 [cx 3] [ry 3] 0.42 0.35 Q QB QP ""
+mos nfet MQN1 [cx 0] [ry 4] 0.42 0.15 Q S QN ""
+mos nfet MQN2 [cx 1] [ry 4] 0.42 0.15 QN PH QN2 ""
+mos nfet MQN4 [cx 2] [ry 4] 0.42 0.15 QN2 RB VSS "three in series, speed is not needed"
+mos nfet MQN3 [cx 3] [ry 4] 0.42 0.15 Q QB VSS ""
+
+# QB side: QB = !(R & PHB & SB | Q | RUN_B), held low in reset so A starts first
+mos pfet MBP1 [cx 5] [ry 3] 0.84 0.35 BP R VDD "wider for three in series"
+mos pfet MBP2 [cx 6] [ry 3] 0.84 0.35 BP PHB VDD ""
+mos pfet MBP5 [cx 7] [ry 3] 0.84 0.35 BP SB VDD ""
+mos pfet MBP3 [cx 8] [ry 3] 0.84 0.35 BP2 Q BP ""
+mos pfet MBP4 [cx 9] [ry 3] 0.84 0.35 QB RUN_B BP2 ""
+mos nfet MBN1 [cx 5] [ry 4] 0.42 0.15 QB R BN ""
+mos nfet MBN2 [cx 6] [ry 4] 0.42 0.15 BN PHB BN2 ""
+mos nfet MBN5 [cx 7] [ry 4] 0.42 0.15 BN2 SB VSS ""
+mos nfet MBN3 [cx 8] [ry 4] 0.42 0.15 QB Q VSS ""
+mos nfet MBN4 [cx 9] [ry 4] 0.42 0.15 QB RUN_B VSS ""
 
 # Phase drivers and clock buffer
 nand2 UPA 0 6 Q RUN PH_B
