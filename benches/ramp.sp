@@ -19,10 +19,14 @@ xpcas pcas pcas supply supply sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.122 
 bpcas pcas 0 i = 100n * (temper + 273.15) / 300.15
 
 * PHASES
-* Reset while PK settles, then half periods of 1.1 us: the slowest ramp passes the
-* highest peak by 60 mV and none reaches the steering switch's limit near 0.8 V.
-vph ph_src 0 pwl(0 0 12u 0 12.001u {vdd} 13.1u {vdd} 13.101u 0 14.2u 0 14.201u {vdd} 15.3u {vdd} 15.301u 0)
-vphb phb_src 0 pwl(0 0 13.1u 0 13.101u {vdd} 14.2u {vdd} 14.201u 0 15.3u 0 15.301u {vdd} 16.4u {vdd} 16.401u 0)
+* Reset while PK settles, then each ramp runs until it passes the highest peak by
+* 60 mV, as the loop's comparators would end it. Fixed half periods let the fast
+* corners drive a ramp past the steering switch's limit near 0.8 V.
+bstate ph_state 0 v = time < 12u ? {vdd} : (v(va) > v(vtop) ? 0 : (v(vb) > v(vtop) ? {vdd} : (v(ph_held) > {vdd / 2} ? {vdd} : 0)))
+rhold ph_state ph_held 1k
+chold ph_held 0 1f
+bph ph_src 0 v = time < 12u ? 0 : v(ph_held)
+bphb phb_src 0 v = time < 12u ? 0 : {vdd} - v(ph_held)
 rph ph_src ph 1k
 rphb phb_src phb 1k
 cph ph 0 5f
@@ -40,15 +44,21 @@ rtap ir vr 30k
 cvr vr 0 5f
 
 * LOOP AMPLIFIER INPUT ON VACT
-* Input switch, chopper and PMOS pair of odeum_ota, with its tail from PBIAS.
+* Input switch, chopper and PMOS pair of odeum_ota (two units a side), with its
+* cascoded tail from PBIAS.
 xsi vact supply inni 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xka1 g1 ph vr 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xka2 g2 ph inni 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xkb1 g2 phb vr 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xkb2 g1 phb inni 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xotail otail pbias supply supply sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xo1 ox1 g1 otail otail sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xo2 ox2 g2 otail otail sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xotail1 otailc pbias supply supply sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xotail2 otailc pbias supply supply sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xocas1 otail pcas otailc supply sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xocas2 otail pcas otailc supply sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xo1a ox1 g1 otail otail sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xo1b ox1 g1 otail otail sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xo2a ox2 g2 otail otail sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xo2b ox2 g2 otail otail sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xol1 ox1 ox1 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xol2 ox2 ox2 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -76,11 +86,12 @@ xcompb vb ref supply pbias comp_input
 * The highest peak: V_TH at middle code times the string's span at code 63, with
 * margin, scaled with absolute temperature.
 bhigh vhigh 0 v = vth_mid * code63 * margin * (temper + 273.15) / 300.15
+btop vtop 0 v = v(vhigh) + 0.06
 
 .control
 set num_threads=1
-save v(va) v(vb) v(vhigh) i(vcell)
-tran 1n 16.4u 0 1n
+save v(va) v(vb) v(vhigh) v(ph) v(phb) i(vcell)
+tran 1n 17u 0 1n
 
 meas tran v_high find v(vhigh) at=1u
 let v_peak_mv = 1e3 * v_high
@@ -88,14 +99,17 @@ let v_peak_mv = 1e3 * v_high
 * SLOPES NEAR RESET AND NEAR THE PEAK, second A and B ramps
 * Bands of 20 mV: the select hand-over to VACT lands near 0.03 V and would tilt a
 * wider band at reset.
-meas tran ta_lo when v(va)=0.04 rise=1 from=14.2u
-meas tran ta_hi when v(va)=0.06 rise=1 from=14.2u
-meas tran ta_top_lo when v(va)=v_high-0.01 rise=1 from=14.2u
-meas tran ta_top_hi when v(va)=v_high+0.01 rise=1 from=14.2u
-meas tran tb_lo when v(vb)=0.04 rise=1 from=15.3u
-meas tran tb_hi when v(vb)=0.06 rise=1 from=15.3u
-meas tran tb_top_lo when v(vb)=v_high-0.01 rise=1 from=15.3u
-meas tran tb_top_hi when v(vb)=v_high+0.01 rise=1 from=15.3u
+meas tran t_a2 when v(ph)=0.9 rise=2
+meas tran t_b2 when v(phb)=0.9 rise=2
+meas tran t_end when v(ph)=0.9 rise=3
+meas tran ta_lo when v(va)=0.04 rise=1 from=t_a2
+meas tran ta_hi when v(va)=0.06 rise=1 from=t_a2
+meas tran ta_top_lo when v(va)=v_high-0.01 rise=1 from=t_a2
+meas tran ta_top_hi when v(va)=v_high+0.01 rise=1 from=t_a2
+meas tran tb_lo when v(vb)=0.04 rise=1 from=t_b2
+meas tran tb_hi when v(vb)=0.06 rise=1 from=t_b2
+meas tran tb_top_lo when v(vb)=v_high-0.01 rise=1 from=t_b2
+meas tran tb_top_hi when v(vb)=v_high+0.01 rise=1 from=t_b2
 let slope_a_v_per_us = 0.02 / (ta_hi - ta_lo) / 1e6
 let slope_b_v_per_us = 0.02 / (tb_hi - tb_lo) / 1e6
 let droop_a = 100 * ((ta_hi - ta_lo) / (ta_top_hi - ta_top_lo) - 1)
@@ -106,7 +120,7 @@ if abs(droop_b) > abs(droop_a)
 end
 
 * CELL CURRENT WITH THE STRING, ramps running
-meas tran icell avg i(vcell) from=14.2u to=16.4u
+meas tran icell avg i(vcell) from=t_a2 to=t_end
 let icell_ua = 1e6 * icell
 
 print v_peak_mv slope_a_v_per_us slope_b_v_per_us droop_a droop_b droop_pct icell_ua

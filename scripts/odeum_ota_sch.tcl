@@ -17,6 +17,8 @@ set ota_cas_l 2
 set ota_pmos_w 4
 set ota_pmos_l 8
 set ota_ci_side 18.6
+set ota_nmos_half [format %g [expr {$ota_nmos_w / 2.0}]]
+set ota_pmos_half [format %g [expr {$ota_pmos_w / 2.0}]]
 
 # LOOP AMPLIFIER
 sheet_begin odeum_ota_sch.tcl -400
@@ -117,12 +119,20 @@ mos nfet MPA2 [cx 18] [ry 1] 0.42 0.15 A2 ENB VSS VSS ""
 # voltage, which keeps the mirror continuous across the swap.
 mos nfet MN1C [cx 2] [ry 2] $ota_cas_w $ota_cas_l F1 NCAS S1 VSS "cascode, pole g_mc / C_S"
 mos nfet MN3C [cx 3] [ry 2] $ota_cas_w $ota_cas_l OUT NCAS S3 VSS "sink cascode, out to 0.2 V"
-mos nfet MN1 [cx 2] [ry 3] $ota_nmos_w $ota_nmos_l U1 A1 VSS VSS "weak inversion, pole above UGF"
-mos nfet MN3 [cx 3] [ry 3] $ota_nmos_w $ota_nmos_l U3 A1 VSS VSS "B = 1, swapped with MN1"
+# Every bottom unit is split in two halves of its width, so that the swapped pairs
+# can be interdigitated in the layout.
+foreach unit {1 2} {
+    set y [ry [expr {$unit == 1 ? 3 : 10}]]
+    mos nfet MN1_$unit [cx 2] $y $ota_nmos_half $ota_nmos_l U1 A1 VSS VSS [expr {$unit == 1 ? "weak inversion, pole above UGF" : ""}]
+    mos nfet MN3_$unit [cx 3] $y $ota_nmos_half $ota_nmos_l U3 A1 VSS VSS [expr {$unit == 1 ? "B = 1, swapped with MN1" : ""}]
+}
 mos nfet MN2C [cx 4] [ry 2] $ota_cas_w $ota_cas_l F2 NCAS S2 VSS ""
 mos nfet MN4C [cx 5] [ry 2] $ota_cas_w $ota_cas_l PD NCAS S4 VSS ""
-mos nfet MN2 [cx 4] [ry 3] $ota_nmos_w $ota_nmos_l U2 A2 VSS VSS ""
-mos nfet MN4 [cx 5] [ry 3] $ota_nmos_w $ota_nmos_l U4 A2 VSS VSS ""
+foreach unit {1 2} {
+    set y [ry [expr {$unit == 1 ? 3 : 10}]]
+    mos nfet MN2_$unit [cx 4] $y $ota_nmos_half $ota_nmos_l U2 A2 VSS VSS ""
+    mos nfet MN4_$unit [cx 5] $y $ota_nmos_half $ota_nmos_l U4 A2 VSS VSS ""
+}
 
 # Mirror swap switches, make before break
 mos nfet MWA1 [cx 2] [ry 4] 0.42 0.15 S1 CBB U1 VSS "low-voltage nodes, small drop"
@@ -136,8 +146,12 @@ mos nfet MWB4 [cx 5] [ry 5] 0.42 0.15 S2 CAB U4 VSS ""
 
 # PMOS output mirror 1:1, swapped the same way
 set column 6
-mos pfet MP5 [cx [expr {$column + 1}]] [ry -2] $ota_pmos_w $ota_pmos_l U5 PD VDD VDD "doublet g_mp / ((1+B) C_gsp)"
-mos pfet MP6 [cx [expr {$column + 2}]] [ry -2] $ota_pmos_w $ota_pmos_l U6 PD VDD VDD ""
+# Two units of half width each, interdigitated in the layout
+foreach unit {1 2} {
+    set y [ry [expr {-2 * $unit}]]
+    mos pfet MP5_$unit [cx [expr {$column + 1}]] $y $ota_pmos_half $ota_pmos_l U5 PD VDD VDD [expr {$unit == 1 ? "doublet g_mp / ((1+B) C_gsp)" : ""}]
+    mos pfet MP6_$unit [cx [expr {$column + 2}]] $y $ota_pmos_half $ota_pmos_l U6 PD VDD VDD ""
+}
 mos pfet MWA5 [cx [expr {$column + 1}]] [ry -1] 0.42 0.35 P5 CB U5 VDD "swap at the cascode sources"
 mos pfet MWA6 [cx [expr {$column + 2}]] [ry -1] 0.42 0.35 P6 CB U6 VDD ""
 mos pfet MWB5 [cx [expr {$column + 3}]] [ry -1] 0.42 0.35 P6 CA U5 VDD ""
@@ -152,20 +166,4 @@ mos nfet MPD [cx [expr {$column + 3}]] [ry 1] 0.42 0.15 OUT ENB VSS VSS "output 
 # Integrating capacitor
 mim CI [cx [expr {$column + 4}]] [ry 3] $ota_ci_side $ota_ci_side OUT VSS "C_I 0.7 pF, tau 1.4 us for the wake budget"
 
-wire_load CW1 [cx 1] [ry 2] 1f TAIL
-wire_load CW2 [cx 1] [ry 3] 1f A1
-wire_load CW3 [cx 14] [ry 2] 1f A2
-wire_load CW4 [cx 14] [ry 3] 2f PD
-wire_load CW5 [cx 6] [ry 1] 1f INNI
-wire_load CW6 [cx 7] [ry 1] 5f OUT
-wire_load CW7 [cx 12] [ry 0] 1f G1
-wire_load CW8 [cx 12] [ry 1] 1f G2
-wire_load CW9 [cx 12] [ry 2] 0.5f X1
-wire_load CW10 [cx 12] [ry 3] 0.5f X2
-wire_load CW11 [cx 13] [ry 0] 2f CA
-wire_load CW12 [cx 13] [ry 1] 2f CB
-wire_load CW13 [cx 13] [ry 2] 2f CAB
-wire_load CW14 [cx 13] [ry 3] 2f CBB
-wire_load CW15 [cx 14] [ry 0] 1f F1
-wire_load CW16 [cx 14] [ry 1] 1f F2
 sheet_end odeum_ota

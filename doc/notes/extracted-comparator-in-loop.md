@@ -9,5 +9,14 @@ The drawn comparator passes its own row (comp_function, 61, 86 and 44 ns at tt, 
 
 Both columns come from one `signoff sim signoff/odeum_wake.toml osc --samples 0` at each corner, the right one with the comparator's layout key added to the configuration for that run. The lock rows (1%) fail with the extracted comparator at tt and ss, and f falls by 0.8%.
 
-- Cause: not isolated yet. The likeliest is the amplifier, whose balance moves by several percent of f for each ns that the swap moves against the ramp reset (note "Loop amplifier matching", attempts 7 and 8), so any change in the edges that reach the latch moves the lock. No run has separated that from the comparator's own input capacitance on VA and VB, which lowers f directly. The 0.08 uA more is likely the output inverter conducting longer on the slower edge of Y (not checked).
-- Fix: not made yet. The amplifier has to lose its sensitivity to the swap timing first. The comparator's layout key goes into the macro's configuration with that change, and until then the item stands in signoff/pending.
+- Cause: the loop amplifier of the first cut (attempt 5 of the note "Loop amplifier matching") moves its balance by several percent of f for each ns that the swap moves against the ramp reset, so the slower edges of the extracted comparator moved the lock. The comparator's own input capacitance on VA and VB lowers f directly, by about 0.2%.
+- Fix: the amplifier now folds the pair drains into the sources of fed cascodes (attempt 11 of the same note), whose balance hardly depends on the swap timing. With it the extracted comparator leaves the lock where the schematic put it, and its layout key is in the macro's configuration.
+
+| osc, fold amplifier | Comparator schematic | Comparator extracted |
+|---|---|---|
+| tt, code 32 | 0.97687 MHz, lock +0.557% | 0.97489 MHz, lock +0.557% |
+| tt, codes 0 / 63 | lock +0.73 / +0.43% | lock +0.67 / +0.56% |
+| ss, code 32 | 0.7889 MHz, lock +0.66% | 0.78652 MHz, lock +0.76% |
+| ss, codes 0 / 63 | lock +0.89 / +0.44% | lock +0.82 / +0.74% |
+
+The left column at tt and the right column come from `signoff sim` of the osc bench with the new latch, the ramp cell extracted and the amplifier on its schematic; the left column at ss is run a11_osc_ss of the note "Loop amplifier matching".
