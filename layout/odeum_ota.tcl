@@ -113,12 +113,14 @@ proc tap {kind x edge flip net} {
     }
 }
 
-# Items are {tap}, {tap NET} or {NAME W L LEFT GATE RIGHT}, placed from x0
-# rightwards with the given gap. Returns the x after the last item.
+# Items are {tap}, {tap NET}, {space W} or {NAME W L LEFT GATE RIGHT}, placed
+# from x0 rightwards with the given gap. Returns the x after the last item.
 proc row {kind x0 edge items flip gap} {
     set x $x0
     foreach item $items {
-        if {[lindex $item 0] eq "tap"} {
+        if {[lindex $item 0] eq "space"} {
+            set x [expr {$x + [lindex $item 1]}]
+        } elseif {[lindex $item 0] eq "tap"} {
             set net [lindex $item 1]
             if {$net eq ""} {
                 set net [expr {$kind eq "nfet" ? "VSS" : "VDD"}]
@@ -139,6 +141,10 @@ proc row {kind x0 edge items flip gap} {
 proc item_offset {items target gap} {
     set x 0
     foreach item $items {
+        if {[lindex $item 0] eq "space"} {
+            set x [expr {$x + [lindex $item 1]}]
+            continue
+        }
         if {[lindex $item 0] eq "tap"} {
             set x [expr {$x + 0.41 + $gap}]
             continue
@@ -155,17 +161,32 @@ proc item_offset {items target gap} {
 # ---- CHANNELS ------------------------------------------------------------------
 # A channel is a stack of metal2 tracks, one net each, 0.5 um apart from the top y.
 # Quiet nets go first, so that the bias lines lie between quiet neighbours and
-# VSS parts the analog tracks from the logic.
+# VSS parts the analog tracks from the logic. The chopper phases are spread among
+# the static logic nets.
 
 set pitch 0.5
 set track_order {
     VDD PBIASI SUPPLY PCAS PBIAS NCAS TAILC TAIL X1 X2 G1 G2 F1 F2 A1 A2 UB1 UB2 B1 B2
     U5 U6 P5 P6 PD OUT S1 S3 S2 S4 U1 U3 U2 U4 INP INN INNI VSS
-    EN ENB BIAS_OK OKB PRE PRE1 RUN RUN1 PH PHB CA1 CB1 CA CB CAB CBB
+    CA EN ENB CIA BIAS_OK OKB PRE CB PRE1 RUN CIB RUN1 PH PHB CA1 CB1 CAB CBB CIA1 CIB1
+}
+
+# A phase track gets a VSS shield wherever its neighbour in the channel is neither
+# static nor absent, since a phase edge kicks its neighbour. CA and CB each overlap
+# the other's edge, and the gate phases CIA and CIB switch the pair's inputs.
+set phases {CA CB CIA CIB CAB CBB}
+set statics {VDD VSS EN ENB BIAS_OK OKB PRE PRE1 RUN RUN1}
+
+proc shielded {above below} {
+    global phases statics
+    if {$above in [concat $statics {{}}] || $below in [concat $statics {{}}]} {
+        return 0
+    }
+    return [expr {$above in $phases || $below in $phases}]
 }
 
 proc channel {name top nets} {
-    global tracks pitch track_order
+    global tracks pitch track_order shields
     set ordered {}
     foreach net $track_order {
         if {$net in $nets} {
@@ -178,11 +199,19 @@ proc channel {name top nets} {
         }
     }
     set y [expr {$top - $pitch / 2.0}]
-    foreach net $ordered {
-        set tracks($name,$net) $y
-        set y [expr {$y - $pitch}]
+    set above ""
+    foreach net [concat $ordered [list ""]] {
+        if {[shielded $above $net]} {
+            lappend shields($name) [list $y $above $net]
+            set y [expr {$y - $pitch}]
+        }
+        if {$net ne ""} {
+            set tracks($name,$net) $y
+            set y [expr {$y - $pitch}]
+        }
+        set above $net
     }
-    return [expr {$top - [llength $ordered] * $pitch}]
+    return [expr {$y + $pitch / 2.0}]
 }
 
 # Nets that a row sends up and down, and its tallest device
@@ -191,6 +220,9 @@ proc row_nets {items kind flip} {
     set strips {}
     set tallest 0.0
     foreach item $items {
+        if {[lindex $item 0] eq "space"} {
+            continue
+        }
         if {[lindex $item 0] eq "tap"} {
             set net [lindex $item 1]
             lappend strips [expr {$net eq "" ? ($kind eq "nfet" ? "VSS" : "VDD") : $net}]
@@ -260,24 +292,36 @@ proc device_row {name kind top items {flip 0} {gap 0.7} {x0 0} {centre {}}} {
     return [expr {$bottom - 0.3}]
 }
 
-# ---- FILTER RESISTOR -----------------------------------------------------------
-# Over the PMOS well, so that PBIASI runs straight down to its capacitors and sources
+# ---- FILTER RESISTOR AND PHASE NMOS --------------------------------------------
+# The resistor sits over the PMOS well, so that PBIASI runs straight down to its
+# capacitors and sources. The NMOS halves of the phase gates sit beside it, right
+# over their PMOS halves, so that no phase line runs to the bottom rows. Every fF
+# on a phase line costs 1.8 nA at 1 MHz.
 
 set top 0
-set top [device_row filter nfet $top {tap {MRF 0.5 20 PBIAS VDD PBIASI} tap}]
+set top [device_row filter nfet $top {
+    tap {MRF 0.5 20 PBIAS VDD PBIASI} tap {space 4.6}
+    {MCA3 0.42 0.15 VSS PH CAB} {MCA4 0.42 0.15 CAB OKB VSS} {MCA6 0.42 0.15 VSS CAB CA}
+    {MCB3 0.42 0.15 VSS PHB CBB} {MCB4 0.42 0.15 CBB VSS VSS} {MCB6 0.42 0.15 VSS CBB CB}
+    {MIA3 0.42 0.15 VSS CAB CIA} {MIA4 0.42 0.15 CIA CIB VSS}
+    {MIB3 0.42 0.15 VSS CBB CIB} {MIB4 0.42 0.15 CIB CIA VSS} tap
+}]
 
 # ---- FILTER CAPACITORS AND PMOS LOGIC ------------------------------------------
-# PBIASI stays at the left, over the sources that it biases, and the logic at
-# the right, on the side of the NMOS logic.
+# PBIASI stays at the left, over the sources that it biases, then come the phase
+# gates under their NMOS halves, and the static logic at the right, on the side
+# of the NMOS logic.
 
 set top [device_row logic_p pfet $top {
     tap {MCF1 5 5 VDD PBIASI VDD} {MCF2 5 5 VDD PBIASI VDD} tap
     {MCF3 5 5 VDD PBIASI VDD} {MCF4 5 5 VDD PBIASI VDD} tap
+    {MCA1 1.26 0.35 VDD PH CA1} {MCA2 1.26 0.35 CA1 OKB CAB} {MCA5 1.26 0.35 VDD CAB CA}
+    {MCB1 1.26 0.35 VDD PHB CB1} {MCB2 1.26 0.35 CB1 VSS CBB} {MCB5 1.26 0.35 VDD CBB CB}
+    {MIA1 1.26 0.35 VDD CAB CIA1} {MIA2 1.26 0.35 CIA1 CIB CIA}
+    {MIB1 1.26 0.35 VDD CBB CIB1} {MIB2 1.26 0.35 CIB1 CIA CIB} tap
     {MEP 0.42 0.35 VDD EN ENB} {MOKP 0.42 0.35 VDD BIAS_OK OKB}
     {MPR1 0.42 0.35 VDD ENB PRE1} {MPR2 0.42 0.35 PRE1 BIAS_OK PRE}
     {MRN1 0.42 0.35 VDD ENB RUN1} {MRN2 0.42 0.35 RUN1 OKB RUN} tap
-    {MCA1 0.42 0.35 VDD PH CA1} {MCA2 0.42 0.35 CA1 OKB CAB} {MCA5 0.42 0.35 VDD CAB CA}
-    {MCB1 0.42 0.35 VDD PHB CB1} {MCB2 0.42 0.35 CB1 VSS CBB} {MCB5 0.42 0.35 VDD CBB CB} tap
 }]
 
 # ---- OUTPUT MIRROR -------------------------------------------------------------
@@ -327,8 +371,8 @@ lassign $well_spans(pair) pair_x0 pair_x1 pair_y0 pair_y1
 set top [expr {$top - 0.6}]
 set top [device_row fold nfet $top {
     tap {MSI 0.42 0.15 INN RUN INNI} {MSF 0.42 0.15 INNI PRE OUT}
-    {MKA1 0.42 0.15 INP CA G1} {MKB2 0.42 0.15 G1 CB INNI}
-    {MKB1 0.42 0.15 INP CB G2} {MKA2 0.42 0.15 G2 CA INNI} tap
+    {MKA1 0.42 0.15 INP CIA G1} {MKB2 0.42 0.15 G1 CIB INNI}
+    {MKB1 0.42 0.15 INP CIB G2} {MKA2 0.42 0.15 G2 CIA INNI} tap
     {MKA3 0.42 0.15 X1 CA F1} {MKB4 0.42 0.15 F1 CB X2} {MF1 12 0.3 A1 NCAS F1}
     {MF2 12 0.3 F2 NCAS A2} {MKB3 0.42 0.15 X1 CB F2} {MKA4 0.42 0.15 F2 CA X2} tap
     {MPA1 0.42 0.15 A1 ENB VSS} {MPA2 0.42 0.15 VSS ENB A2} tap
@@ -352,8 +396,6 @@ set top [device_row units nfet $top {
     {MPD 0.42 0.15 OUT ENB VSS} {MEN 0.42 0.15 VSS EN ENB} {MOKN 0.42 0.15 VSS BIAS_OK OKB}
     {MPR3 0.42 0.15 VSS ENB PRE} {MPR4 0.42 0.15 PRE BIAS_OK VSS}
     {MRN3 0.42 0.15 VSS ENB RUN} {MRN4 0.42 0.15 RUN OKB VSS} tap
-    {MCA3 0.42 0.15 VSS PH CAB} {MCA4 0.42 0.15 CAB OKB VSS} {MCA6 0.42 0.15 VSS CAB CA}
-    {MCB3 0.42 0.15 VSS PHB CBB} {MCB4 0.42 0.15 CBB VSS VSS} {MCB6 0.42 0.15 VSS CBB CB} tap
 } 0 0.7 0 [list MN2_1 [expr {$tail_x + 2.195}]]]
 
 # ---- INTEGRATING CAPACITOR -----------------------------------------------------
@@ -389,24 +431,26 @@ foreach x [list [expr {$ci_x - $plate_half + 0.6}] [expr {$ci_x + $plate_half - 
 # ---- TRUNKS --------------------------------------------------------------------
 # Each net that meets more than one channel gets a metal3 trunk, as near the
 # middle of its vias as the trunks placed before it and its own via1 allow.
-# The sensitive nets go first and keep the others 1.5 um away.
+# The sensitive nets go first and keep the others 1.5 um away. The phases come
+# next, at least 2 um from each other and 1 um from the rest, since a shield
+# strip beside a 90 um trunk would add more load than it saves.
 
 set sensitive {TAIL X1 X2 F1 F2 G1 G2 A1 A2 PBIASI OUT}
 foreach key [array names vias] {
     lassign [split $key ,] channel net
     lappend channels_of($net) $channel
 }
-set trunk_nets $sensitive
+set trunk_nets [concat $sensitive $phases]
 foreach net [lsort [array names channels_of]] {
-    if {[llength $channels_of($net)] > 1 && $net ni $sensitive} {
+    if {[llength $channels_of($net)] > 1 && $net ni $trunk_nets} {
         lappend trunk_nets $net
     }
 }
 
-proc trunk_clear {x low high net} {
+proc trunk_clear {x low high net half} {
     global metal3_taken channels_of vias
     foreach {left right bottom top} $metal3_taken {
-        if {$x + 0.5 > $left + 1e-6 && $x - 0.5 < $right - 1e-6 && $high + 0.55 > $bottom && $low - 0.55 < $top} {
+        if {$x + $half > $left + 1e-6 && $x - $half < $right - 1e-6 && $high + 0.55 > $bottom && $low - 0.55 < $top} {
             return 0
         }
     }
@@ -430,13 +474,22 @@ foreach net $trunk_nets {
         lappend ys $tracks($channel,$net)
         lappend xs {*}$vias($channel,$net)
     }
+    # The VSS trunk takes the shields of the channels too
+    if {$net eq "VSS"} {
+        foreach channel [array names shields] {
+            foreach shield $shields($channel) {
+                lappend ys [lindex $shield 0]
+            }
+        }
+    }
     set low [tcl::mathfunc::min {*}$ys]
     set high [tcl::mathfunc::max {*}$ys]
     set middle [expr {[tcl::mathop::+ {*}$xs] / double([llength $xs])}]
+    set half [expr {$net in $phases ? 1.5 : 0.5}]
     set found ""
     for {set step 0} {$step < 4000} {incr step} {
         set x [snapped [expr {$middle + ($step % 2 ? 1 : -1) * ($step + 1) / 2 * 0.05}]]
-        if {$x >= 0.4 && $x <= $cell_right - 0.4 && [trunk_clear $x $low $high $net]} {
+        if {$x >= 0.4 && $x <= $cell_right - 0.4 && [trunk_clear $x $low $high $net $half]} {
             set found $x
             break
         }
@@ -449,7 +502,7 @@ foreach net $trunk_nets {
     foreach y $ys {
         square via2 $found $y 0.14
     }
-    set keep [expr {$net in $sensitive ? 1.5 : 0.2}]
+    set keep [expr {$net in $sensitive ? 1.5 : ($net in $phases ? 1.0 : 0.2)}]
     lappend metal3_taken [expr {$found - $keep}] [expr {$found + $keep}] [expr {$low - 0.25}] [expr {$high + 0.25}]
 }
 
@@ -465,9 +518,25 @@ foreach key [array names vias] {
         lappend xs {*}$extra($key)
     }
     set y $tracks($key)
-    rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$y - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$y + 0.15}]
+    set span($key) [list [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]]
+    lassign $span($key) left right
+    rect metal2 $left [expr {$y - 0.15}] $right [expr {$y + 0.15}]
     foreach x $vias($key) {
         square via1 $x $y 0.13
+    }
+}
+
+# Shields run along the phase tracks beside them and on to the VSS trunk
+foreach channel [array names shields] {
+    foreach shield $shields($channel) {
+        lassign $shield y above below
+        set xs [list [expr {$trunk(VSS) - 0.2}] [expr {$trunk(VSS) + 0.2}]]
+        foreach net [list $above $below] {
+            if {$net in $phases} {
+                lappend xs {*}$span($channel,$net)
+            }
+        }
+        rect metal2 [tcl::mathfunc::min {*}$xs] [expr {$y - 0.15}] [tcl::mathfunc::max {*}$xs] [expr {$y + 0.15}]
     }
 }
 
