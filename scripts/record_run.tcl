@@ -42,12 +42,25 @@ proc simulate {config bench corner args} {
 
 proc figure {text name} { return [::odeum::figures::read_figure $text $name] }
 
-proc record {run corner lines} {
+# The drawn cells that a configuration simulates extracted, as "the ramp and comparator cells"
+proc extracted_views {config} {
+  set names {}
+  foreach {match name} [regexp -all -inline {\[\[cell\]\]\s*name = "odeum_(\w+)"\s*layout = "[^"]+"} [read_text $config]] {
+    lappend names [string map {ota amplifier comp comparator} $name]
+  }
+  if {[llength $names] == 0} { return "with every cell on its schematic" }
+  if {[llength $names] == 1} { return "with the $names cell extracted and the other cells on their schematics" }
+  return "with the [join [lrange $names 0 end-1] {, }] and [lindex $names end] cells extracted and the other cells on their schematics"
+}
+
+proc record {run corner lines {views ""}} {
+  global config
+  if {$views eq ""} { set views [extracted_views $config] }
   file mkdir doc/runs
   set handle [open [file join doc runs $run.md] w]
   puts $handle "# $run"
   puts $handle ""
-  puts $handle "Recorded by `make [string map {_ -} $run]` (scripts/record_run.tcl), corner $corner, with the ramp cell extracted and the other cells on their schematics."
+  puts $handle "Recorded by `make [string map {_ -} $run]` (scripts/record_run.tcl), corner $corner, $views."
   puts $handle ""
   puts $handle [join $lines \n]
   close $handle
@@ -60,26 +73,35 @@ switch -- $run {
     # Copy of the amplifier netlist with one PMOS output mirror unit 2% wider
     file mkdir build/runs
     set netlist [read_text build/odeum_ota.spice]
-    if {![regsub -line {^(XMP6 \S+ \S+ \S+ \S+ \S+ L=8) W=4 } $netlist {\1 W=4.08 } netlist]} {
-      error "no XMP6 W=4 L=8 line in build/odeum_ota.spice"
+    # Both halves of the unit, so the whole unit is 2% wide
+    if {[regsub -all -line {^(XMP6_[12] \S+ \S+ \S+ \S+ \S+ L=8) W=2 } $netlist {\1 W=2.04 } netlist] != 2} {
+      error "no two XMP6 halves of W=2 L=8 in build/odeum_ota.spice"
     }
     set handle [open build/runs/odeum_ota_unbalanced.spice w]
     puts -nonewline $handle $netlist
     close $handle
+    # Both runs take the amplifier's schematic, the only view that can be widened
+    set amplifier_drawn {\[\[cell\]\]\s*name = "odeum_ota"\s*layout = "[^"]+"\s*parasitics = "c"\s*}
+    set text [read_text $config]
+    if {[regsub $amplifier_drawn $text "" text] != 1} { error "no drawn odeum_ota entry in $config" }
+    set handle [open build/runs/odeum_balanced.toml w]
+    puts $handle [string map [list {name = "odeum_runs"} {name = "odeum_balanced"}] $text]
+    close $handle
     set handle [open build/runs/odeum_unbalanced.toml w]
-    puts $handle [string map [list {name = "odeum_runs"} {name = "odeum_unbalanced"}] [read_text $config]]
+    puts $handle [string map [list {name = "odeum_runs"} {name = "odeum_unbalanced"}] $text]
     puts $handle "\n\[\[cell\]\]\nname = \"odeum_ota\"\nschematic = \"build/runs/odeum_ota_unbalanced.spice\""
     close $handle
-    set nominal [figure [simulate $config osc tt] freq_mhz]
+    set nominal [figure [simulate build/runs/odeum_balanced.toml osc tt] freq_mhz]
     set unbalanced [figure [simulate build/runs/odeum_unbalanced.toml osc tt] freq_mhz]
     set shift [expr {100.0 * ($unbalanced / $nominal - 1)}]
     record $run tt [list \
-      "The PMOS output mirror unit XMP6 of the loop amplifier is drawn 2% wider (W 4.08 in place of 4) and the osc bench is run against the nominal netlist." \
+      "The PMOS output mirror unit XMP6 of the loop amplifier (two halves of W 2) is drawn 2% wider (W 2.04 a half) and the osc bench is run against the nominal netlist." \
       "" \
       "| Netlist | freq_mhz |" "|---|---|" \
       "| nominal | [format %.5f $nominal] |" "| XMP6 2% wide | [format %.5f $unbalanced] |" \
       "" \
-      "Frequency shift: [format %+.3f $shift]%. An unchopped output mirror would move f by half its error, 1.0%; the mirror units swap at every ramp phase, so the design expects a shift well under 0.2%."]
+      "Frequency shift: [format %+.3f $shift]%. An unchopped output mirror would move f by half its error, 1.0%; the mirror units swap at every ramp phase, so the design expects a shift well under 0.2%."] \
+      [extracted_views build/runs/odeum_balanced.toml]
   }
   ota_dc {
     set text [simulate $config ota_ac ss]
@@ -201,7 +223,7 @@ switch -- $run {
       incr reached $inside
       lappend lines "| [lindex [split [file tail [file dirname $log]] _] end] | [format %.0f [figure $text best_code]] | [format %.4f $frequency] | [expr {$inside ? "yes" : "no"}] |"
     }
-    record trim_samples_$corner $corner [concat [list "$reached of 10 samples reach 0.995 to 1.005 MHz." ""] $lines]
+    record trim_samples_$corner "$corner at 27 C and 1.8 V" [concat [list "$reached of 10 samples reach 0.995 to 1.005 MHz." ""] $lines]
   }
   default { error "unknown run: $run" }
 }

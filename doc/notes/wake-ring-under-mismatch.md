@@ -12,4 +12,6 @@ A copy of sample 3's deck with more nodes saved shows the mechanism (schematic, 
 | from 4.5 us | V_R rises, and the loop starts its first real ramps. |
 
 - Cause: when BIAS_OK releases the latch, the string current has not reached V_R yet, so the amplifier's follower preset has held V_TH at V_R, that is near ground, as are both ramps. Each comparator then decides on its own offset. Where both read their ramp above V_TH, S and R are high together and the latch oscillates through its own gates. With two comparators this happens in about a quarter of the samples. The wake rows at the three corners pass because the nominal offsets fall the other way.
-- Fix: not made yet. The latch must not run until V_TH lies clear above the ramps' ground, for example by presetting V_TH to V_R plus a fixed margin, or by holding the latch until the string voltage is up, and the latch should accept a set only after a reset so that it cannot ring. This stands in `signoff/pending` (wake_samples).
+- Fix: each latch input now acts only while the other is low (Q = !(S PH !R + QB) and QB = !(R PHB !S + Q + RUN_B)), so S and R high together hold the latch and it cannot ring. At wake-up the first swap then waits until one comparator has released its input.
+
+With the fix the same make target reads every one of the 30 samples ready within 12.06 to 16.09 us and their first cycle within +0.47% of the settled frequency (record "wake_samples", with the loop amplifier of attempt 11 on its schematic). The samples are drawn on the changed netlist, so a sample number need not name the same draw as before.
