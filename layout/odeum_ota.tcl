@@ -161,25 +161,30 @@ proc item_offset {items target gap} {
 # ---- CHANNELS ------------------------------------------------------------------
 # A channel is a stack of metal2 tracks, one net each, 0.5 um apart from the top y.
 # Quiet nets go first, so that the bias lines lie between quiet neighbours and
-# VSS parts the analog tracks from the logic. The chopper phases are spread among
-# the static logic nets.
+# VSS parts the analog tracks from the logic. The chopper phases come in two
+# groups by the direction of their edge at a swap, with the static logic between.
 
 set pitch 0.5
 set track_order {
     VDD PBIASI SUPPLY PCAS PBIAS NCAS TAILC TAIL X1 X2 G1 G2 F1 F2 A1 A2 UB1 UB2 B1 B2
     U5 U6 P5 P6 PD OUT S1 S3 S2 S4 U1 U3 U2 U4 INP INN INNI VSS
-    CA EN ENB CIA BIAS_OK OKB PRE CB PRE1 RUN CIB RUN1 PH PHB CA1 CB1 CAB CBB CIA1 CIB1
+    CA CBB CIA PH EN ENB BIAS_OK OKB PRE PRE1 RUN RUN1 CAB CB CIB PHB CA1 CB1 CIA1 CIB1
 }
 
 # A phase track gets a VSS shield wherever its neighbour in the channel is neither
-# static nor absent, since a phase edge kicks its neighbour. CA and CB each overlap
-# the other's edge, and the gate phases CIA and CIB switch the pair's inputs.
+# static nor absent, since a phase edge kicks its neighbour. Two phases whose edges
+# go the same way at a swap need none, because no charge moves between them.
 set phases {CA CB CIA CIB CAB CBB}
 set statics {VDD VSS EN ENB BIAS_OK OKB PRE PRE1 RUN RUN1}
+set rising {CA CBB CIA PH}
+set falling {CAB CB CIB PHB}
 
 proc shielded {above below} {
-    global phases statics
+    global phases statics rising falling
     if {$above in [concat $statics {{}}] || $below in [concat $statics {{}}]} {
+        return 0
+    }
+    if {($above in $rising && $below in $rising) || ($above in $falling && $below in $falling)} {
         return 0
     }
     return [expr {$above in $phases || $below in $phases}]
@@ -301,10 +306,10 @@ proc device_row {name kind top items {flip 0} {gap 0.7} {x0 0} {centre {}}} {
 set top 0
 set top [device_row filter nfet $top {
     tap {MRF 0.5 20 PBIAS VDD PBIASI} tap {space 4.6}
-    {MCA3 0.42 0.15 VSS PH CAB} {MCA4 0.42 0.15 CAB OKB VSS} {MCA6 0.42 0.15 VSS CAB CA}
-    {MCB3 0.42 0.15 VSS PHB CBB} {MCB4 0.42 0.15 CBB VSS VSS} {MCB6 0.42 0.15 VSS CBB CB}
-    {MIA3 0.42 0.15 VSS CAB CIA} {MIA4 0.42 0.15 CIA CIB VSS}
-    {MIB3 0.42 0.15 VSS CBB CIB} {MIB4 0.42 0.15 CIB CIA VSS} tap
+    {MCA3 0.84 0.15 VSS PH CAB} {MCA4 0.42 0.15 CAB OKB VSS} {MCA6 0.84 0.15 VSS CAB CA}
+    {MCB3 0.84 0.15 VSS PHB CBB} {MCB4 0.42 0.15 CBB VSS VSS} {MCB6 0.84 0.15 VSS CBB CB}
+    {MIA3 0.84 0.15 VSS CAB CIA} {MIA4 0.84 0.15 CIA CIB VSS}
+    {MIB3 0.84 0.15 VSS CBB CIB} {MIB4 0.84 0.15 CIB CIA VSS} tap
 }]
 
 # ---- FILTER CAPACITORS AND PMOS LOGIC ------------------------------------------
@@ -315,21 +320,24 @@ set top [device_row filter nfet $top {
 set top [device_row logic_p pfet $top {
     tap {MCF1 5 5 VDD PBIASI VDD} {MCF2 5 5 VDD PBIASI VDD} tap
     {MCF3 5 5 VDD PBIASI VDD} {MCF4 5 5 VDD PBIASI VDD} tap
-    {MCA1 1.26 0.35 VDD PH CA1} {MCA2 1.26 0.35 CA1 OKB CAB} {MCA5 1.26 0.35 VDD CAB CA}
-    {MCB1 1.26 0.35 VDD PHB CB1} {MCB2 1.26 0.35 CB1 VSS CBB} {MCB5 1.26 0.35 VDD CBB CB}
-    {MIA1 1.26 0.35 VDD CAB CIA1} {MIA2 1.26 0.35 CIA1 CIB CIA}
-    {MIB1 1.26 0.35 VDD CBB CIB1} {MIB2 1.26 0.35 CIB1 CIA CIB} tap
+    {MCA1 3.78 0.35 VDD PH CA1} {MCA2 5 0.35 CA1 OKB CAB} {MCA5 2.52 0.35 VDD CAB CA}
+    {MCB1 3.78 0.35 VDD PHB CB1} {MCB2 5 0.35 CB1 VSS CBB} {MCB5 2.52 0.35 VDD CBB CB}
+    {MIA1 3.78 0.35 VDD CAB CIA1} {MIA2 3.78 0.35 CIA1 CIB CIA}
+    {MIB1 3.78 0.35 VDD CBB CIB1} {MIB2 3.78 0.35 CIB1 CIA CIB} tap
     {MEP 0.42 0.35 VDD EN ENB} {MOKP 0.42 0.35 VDD BIAS_OK OKB}
     {MPR1 0.42 0.35 VDD ENB PRE1} {MPR2 0.42 0.35 PRE1 BIAS_OK PRE}
     {MRN1 0.42 0.35 VDD ENB RUN1} {MRN2 0.42 0.35 RUN1 OKB RUN} tap
 }]
 
 # ---- OUTPUT MIRROR -------------------------------------------------------------
-# MP5 and MP6 interdigitated, their swap switches and cascodes mirrored about them
+# MP5 and MP6 interdigitated, then their cascodes with all four swap switches
+# between them, at the end of the row that the phase trunks pass, so that CA and
+# CB do not cross the row.
 
 set top [device_row mirror_p pfet $top {
-    tap {MPU 0.42 0.35 VDD EN PD} {MP5C 4 1 PD PCAS P5} {MWA5 0.42 0.35 P5 CB U5} {MWB6 0.42 0.35 P5 CA U6} tap
+    tap {MPU 0.42 0.35 VDD EN PD}
     {MP5_1 2 8 VDD PD U5} {MP6_1 2 8 U6 PD VDD} {MP6_2 2 8 VDD PD U6} {MP5_2 2 8 U5 PD VDD} tap
+    {MP5C 4 1 PD PCAS P5} {MWA5 0.42 0.35 P5 CB U5} {MWB6 0.42 0.35 P5 CA U6}
     {MWB5 0.42 0.35 U5 CA P6} {MWA6 0.42 0.35 U6 CB P6} {MP6C 4 1 P6 PCAS OUT} tap
 }]
 
@@ -433,7 +441,9 @@ foreach x [list [expr {$ci_x - $plate_half + 0.6}] [expr {$ci_x + $plate_half - 
 # middle of its vias as the trunks placed before it and its own via1 allow.
 # The sensitive nets go first and keep the others 1.5 um away. The phases come
 # next, at least 2 um from each other and 1 um from the rest, since a shield
-# strip beside a 90 um trunk would add more load than it saves.
+# strip beside a 90 um trunk would add more load than it saves. Phase trunks are
+# on metal4, a layer further from the metal2 tracks that they cross, with a
+# metal3 pad at each landing.
 
 set sensitive {TAIL X1 X2 F1 F2 G1 G2 A1 A2 PBIASI OUT}
 foreach key [array names vias] {
@@ -498,9 +508,18 @@ foreach net $trunk_nets {
         error "no room for the trunk of $net"
     }
     set trunk($net) $found
-    rect metal3 [expr {$found - 0.2}] [expr {$low - 0.25}] [expr {$found + 0.2}] [expr {$high + 0.25}]
-    foreach y $ys {
-        square via2 $found $y 0.14
+    if {$net in $phases} {
+        rect metal4 [expr {$found - 0.2}] [expr {$low - 0.75}] [expr {$found + 0.2}] [expr {$high + 0.25}]
+        foreach y $ys {
+            rect metal3 [expr {$found - 0.2}] [expr {$y - 0.7}] [expr {$found + 0.2}] [expr {$y + 0.2}]
+            square via2 $found $y 0.14
+            square via3 $found [expr {$y - 0.5}] 0.16
+        }
+    } else {
+        rect metal3 [expr {$found - 0.2}] [expr {$low - 0.25}] [expr {$found + 0.2}] [expr {$high + 0.25}]
+        foreach y $ys {
+            square via2 $found $y 0.14
+        }
     }
     set keep [expr {$net in $sensitive ? 1.5 : ($net in $phases ? 1.0 : 0.2)}]
     lappend metal3_taken [expr {$found - $keep}] [expr {$found + $keep}] [expr {$low - 0.25}] [expr {$high + 0.25}]

@@ -62,33 +62,35 @@ for {set i 1} {$i <= 4} {incr i} {
 
 # Chopper phases
 # CB goes through a NOR with one input tied low so that CA and CB see the same delay.
-# The pull-ups are three times the minimum width because each phase line carries
-# 20 to 40 fF of wiring in the layout, and a late swap moves the loop's balance.
-mos pfet MCA1 [cx -2] [ry 0] 1.26 0.35 CA1 PH VDD VDD "CA = PH or not BIAS_OK, wide: CAB edge"
-mos pfet MCA2 [cx -2] [ry 1] 1.26 0.35 CAB OKB CA1 VDD ""
-mos nfet MCA3 [cx -2] [ry 2] 0.42 0.15 CAB PH VSS VSS ""
-mos nfet MCA4 [cx -2] [ry 3] 0.42 0.15 CAB OKB VSS VSS ""
-mos pfet MCA5 [cx -2] [ry 4] 1.26 0.35 CA CAB VDD VDD "wide: CA edge"
-mos nfet MCA6 [cx -2] [ry 5] 0.42 0.15 CA CAB VSS VSS ""
-mos pfet MCB1 [cx -1] [ry 0] 1.26 0.35 CB1 PHB VDD VDD "CB = PHB, delay of CA"
-mos pfet MCB2 [cx -1] [ry 1] 1.26 0.35 CBB VSS CB1 VDD ""
-mos nfet MCB3 [cx -1] [ry 2] 0.42 0.15 CBB PHB VSS VSS ""
-mos nfet MCB4 [cx -1] [ry 3] 0.42 0.15 CBB VSS VSS VSS ""
-mos pfet MCB5 [cx -1] [ry 4] 1.26 0.35 CB CBB VDD VDD ""
-mos nfet MCB6 [cx -1] [ry 5] 0.42 0.15 CB CBB VSS VSS ""
+# Each phase line carries 20 to 35 fF of wiring in the layout, and the loop's balance
+# moves by about 0.5% for each ns that the input chopper lags the ramp reset. The gates
+# are sized so that this wiring delays an edge by under 1 ns at every corner. Logic PMOS
+# keep L 0.35 for the power-down leakage.
+mos pfet MCA1 [cx -2] [ry 0] 3.78 0.35 CA1 PH VDD VDD "CA = PH or not BIAS_OK, narrower on PH, the latch drives it"
+mos pfet MCA2 [cx -2] [ry 1] 5 0.35 CAB OKB CA1 VDD "static gate, wide: CAB rise into 60 fF"
+mos nfet MCA3 [cx -2] [ry 2] 0.84 0.15 CAB PH VSS VSS "CAB fall into 60 fF"
+mos nfet MCA4 [cx -2] [ry 3] 0.42 0.15 CAB OKB VSS VSS "static"
+mos pfet MCA5 [cx -2] [ry 4] 2.52 0.35 CA CAB VDD VDD "CA rise, 6 switch gates and 25 fF"
+mos nfet MCA6 [cx -2] [ry 5] 0.84 0.15 CA CAB VSS VSS "CA fall"
+mos pfet MCB1 [cx -1] [ry 0] 3.78 0.35 CB1 PHB VDD VDD "CB = PHB, delay of CA"
+mos pfet MCB2 [cx -1] [ry 1] 5 0.35 CBB VSS CB1 VDD ""
+mos nfet MCB3 [cx -1] [ry 2] 0.84 0.15 CBB PHB VSS VSS ""
+mos nfet MCB4 [cx -1] [ry 3] 0.42 0.15 CBB VSS VSS VSS "as MCA4"
+mos pfet MCB5 [cx -1] [ry 4] 2.52 0.35 CB CBB VDD VDD ""
+mos nfet MCB6 [cx -1] [ry 5] 0.84 0.15 CB CBB VSS VSS ""
 
 # Input chopper phases, break before make
 # CA and CB overlap at a swap, and both gate pairs on at once would tie INP to the
 # falling ramp. CIA and CIB come from a NOR latch, so that each rises only once the
 # other is low.
-mos pfet MIA1 [cx -2] [ry 6] 1.26 0.35 CIA1 CAB VDD VDD "CIA = CA and not CIB, wide: CIA edge"
-mos pfet MIA2 [cx -2] [ry 7] 1.26 0.35 CIA CIB CIA1 VDD "late input next to the output"
-mos nfet MIA3 [cx -2] [ry 8] 0.42 0.15 CIA CAB VSS VSS ""
-mos nfet MIA4 [cx -2] [ry 9] 0.42 0.15 CIA CIB VSS VSS "pull-down stronger than the stack: low trip"
-mos pfet MIB1 [cx -1] [ry 6] 1.26 0.35 CIB1 CBB VDD VDD "CIB = CB and not CIA"
-mos pfet MIB2 [cx -1] [ry 7] 1.26 0.35 CIB CIA CIB1 VDD ""
-mos nfet MIB3 [cx -1] [ry 8] 0.42 0.15 CIB CBB VSS VSS ""
-mos nfet MIB4 [cx -1] [ry 9] 0.42 0.15 CIB CIA VSS VSS ""
+mos pfet MIA1 [cx -2] [ry 6] 3.78 0.35 CIA1 CAB VDD VDD "CIA = CA and not CIB, wide: CIA rise, the last edge"
+mos pfet MIA2 [cx -2] [ry 7] 3.78 0.35 CIA CIB CIA1 VDD "late input next to the output"
+mos nfet MIA3 [cx -2] [ry 8] 0.84 0.15 CIA CAB VSS VSS "CIA fall, which releases CIB"
+mos nfet MIA4 [cx -2] [ry 9] 0.84 0.15 CIA CIB VSS VSS "pull-down stronger than the stack: low trip"
+mos pfet MIB1 [cx -1] [ry 6] 3.78 0.35 CIB1 CBB VDD VDD "CIB = CB and not CIA"
+mos pfet MIB2 [cx -1] [ry 7] 3.78 0.35 CIB CIA CIB1 VDD ""
+mos nfet MIB3 [cx -1] [ry 8] 0.84 0.15 CIB CBB VSS VSS ""
+mos nfet MIB4 [cx -1] [ry 9] 0.84 0.15 CIB CIA VSS VSS ""
 
 # Input chopper
 mos nfet MKA1 [cx 2] [ry 8] 0.42 0.15 G1 CIA INP VSS "gate swap, small charge"
