@@ -146,23 +146,25 @@ yet, the finding stands in ``signoff/pending``.
    * - 1
      - Lock fails at the codes that trim ss: +1.40% at ss, code 1.
      - blocking
-     - The lock now holds at both ends of the trim range with the amplifier of attempt 5,
-       whose balance still rests on its tuned cross capacitors (finding 2). The held mirror
-       inputs of attempt 6 removed part of the swap charge but missed the lock row at tt.
-       The lock figure follows f from code to code within 0.15% of f (note "What the lock
-       figure measures").
-     - Own row lock_codes, osc at codes 0 and 63 at every corner: +0.73, +0.83 and +0.84% at
-       code 0 and -0.07, -0.07 and +0.04% at code 63 (tt, ss, ff; schematic, ramp cell
-       extracted).
+     - The lock holds at both ends of the trim range with the fold amplifier (attempt 11 of
+       the note "Loop amplifier matching"), which has no tuned capacitor. The lock figure
+       follows f from code to code within 0.15% of f (note "What the lock figure measures").
+       With the drawn amplifier in the loop the lock reads +1.2 to +1.8%, so the macro's
+       rows still simulate the amplifier's schematic (``signoff/pending``, note "Loop
+       amplifier layout").
+     - Own row lock_codes, osc at codes 0 and 63 at every corner (ramp cell and comparators
+       extracted, amplifier schematic); figures in the README.
    * - 2
      - The amplifier's swap moves charge in proportion to fF of drain capacitance; two
        4 fF MIMs cancel it for one V_R only.
      - blocking
-     - Not fixed yet. Attempts 6 to 15 without the cross capacitors are recorded with their
-       figures in the note "Loop amplifier matching"; the closest reads +0.5% at every corner
-       and code. Most of what remains is the tail node's charge and the bias-line glitches at
-       each swap, which the chopper cannot remove (notes "Tail node charge in the loop
-       amplifier's balance" and "Bias line glitches in the loop amplifier's balance").
+     - Removed at its cause. The pair drains are chopped onto the sources of fed fold
+       cascodes, so both sit at one potential across the swap, and no capacitor is tuned to a
+       charge. The input chopper is break-before-make. ota_bal still reads +0.62, +0.70 and
+       +0.52% at tt, ss and ff against +/-0.3%, carried by the tail node's charge and the
+       bias-line glitches at each swap (notes "Tail node charge in the loop amplifier's
+       balance" and "Bias line glitches in the loop amplifier's balance"); this stands in
+       ``signoff/pending``.
      - ota_bal and ota_bal_sym block benches (``benches/blocks/odeum_blocks.toml``) at tt, ss
        and ff and at the V_R of codes 0 and 63 for the attempts.
    * - 3
@@ -184,20 +186,25 @@ yet, the finding stands in ``signoff/pending``.
    * - 5
      - The planted amplifier fault stops being simulated once the amplifier is drawn.
      - blocking for CI
-     - The amplifier is not drawn yet, so its fault still changes the simulated view. The
-       layout fault lives in the comparator's layout script.
-     - Faults ota_ci_small (ota_stability) and comp_pair_drain (LVS of odeum_comp).
+     - The amplifier's fault (C_I entered as 6 x 6 um) changes its generator, its sheet and
+       its layout script alike, so LVS still matches, and is caught by ota_stability on the
+       extracted amplifier. The layout fault lives in the comparator's layout script.
+     - Faults ota_ci_small (ota_stability, ``signoff/odeum_ota.toml``) and comp_pair_drain
+       (LVS of odeum_comp).
    * - 6
      - The amplifier pair cannot be drawn ABBA at one 0.42/0.5 device a side.
      - serious
-     - Two units a side in attempt 6, not adopted yet. The comparator pair is two units a
-       side and drawn ABBA with dummies.
-     - comp_function on the extracted comparator; the amplifier layout is pending.
+     - The amplifier's pair is two 0.42/0.5 units a side, drawn ABBA with a dummy at each
+       end, and each swapped mirror's units are interdigitated. The comparator pair is two
+       units a side and drawn ABBA with dummies.
+     - ota_stability on the extracted amplifier and comp_function on the extracted
+       comparator.
    * - 7
      - Block benches probe device currents that extraction renames.
      - serious
-     - The drawn comparator's bench measures at its ports only.
-     - comp and ramp benches (extracted). ramp_k and ota_ac still use the schematic.
+     - The drawn cells' benches measure at their ports only.
+     - comp, ramp and ota_ac benches (extracted). ramp_k and ota_bal are block benches on the
+       schematic.
    * - 8
      - A model fitted to ota_bal cannot agree within 1%.
      - serious

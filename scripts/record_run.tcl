@@ -80,10 +80,11 @@ switch -- $run {
     set handle [open build/runs/odeum_ota_unbalanced.spice w]
     puts -nonewline $handle $netlist
     close $handle
-    # Both runs take the amplifier's schematic, the only view that can be widened
+    # Both runs take the amplifier's schematic, the only view that can be widened, even
+    # where the configuration simulates the drawn amplifier
     set amplifier_drawn {\[\[cell\]\]\s*name = "odeum_ota"\s*layout = "[^"]+"\s*parasitics = "c"\s*}
     set text [read_text $config]
-    if {[regsub $amplifier_drawn $text "" text] != 1} { error "no drawn odeum_ota entry in $config" }
+    regsub $amplifier_drawn $text "" text
     set handle [open build/runs/odeum_balanced.toml w]
     puts $handle [string map [list {name = "odeum_runs"} {name = "odeum_balanced"}] $text]
     close $handle

@@ -85,8 +85,19 @@ The same deck with the extracted wiring of the named nets removed is below. Thes
 
 ## What still separates the drawn amplifier from its schematic
 
-- Frequency. The extracted f is 2.8% low at tt, 2.5% at ss and 3.2% at ff. Most of it is the wiring on the amplifier's inputs, which the schematic lacks: about 6 fF on each pair gate, 5.1 fF on INNI, 1.2 fF on INN and 2.6 fF on INP, and VACT carries INN, INNI and one gate (with that wiring removed from the first sizing's extraction, f at tt, code 32 is 0.97191 MHz). The ramp capacitor is re-centred on the extracted core, which takes up this load.
+- Frequency. The extracted f is 2.8% low at tt, 2.5% at ss and 3.2% at ff. Most of it is the wiring on the amplifier's inputs, which the schematic lacks: about 6 fF on each pair gate, 5.1 fF on INNI, 1.2 fF on INN and 2.6 fF on INP, and VACT carries INN, INNI and one gate (with that wiring removed from the first sizing's extraction, f at tt, code 32 is 0.97191 MHz). The trim is centred on the macro's configuration, which simulates the amplifier's schematic (below), so once the drawn amplifier is in that configuration every best code moves down by about three.
 - Lock. See the section above.
 - Current. The extracted current is 0.28 uA above the schematic's at tt, code 32, 0.21 uA at ss and 0.38 uA at ff (0.32, 0.23 and 0.44 uA with the wiring of the phase lines alone, at the schematic's frequency). The phase lines still carry 23 to 36 fF each. The 0.2 uA that was aimed at needs about 100 fF of switched charge, which means phase trunks much shorter than the 55 to 85 um that now run from the logic rows at the top to the fold and cascode rows.
 
 ota_stability holds at 79.2, 77.1 and 78.9 degrees at tt, ss and ff (extracted, `signoff run signoff/odeum_ota.toml`), and the C_I fault still drops it to 51.5 degrees. The pd bench at ff with the extracted amplifier (`signoff sim signoff/odeum_wake.toml pd --corner ff --samples 0`) reads 6.42 nA against 50 nA, so the wider logic PMOS at L 0.35 cost no power-down current.
+
+## Attempts in the loop and where the macro stands
+
+| Drawn amplifier | lock_pct at code 32, tt / ss / ff | Worst of codes 0 and 63 | Runs |
+|---|---|---|---|
+| first cut, input chopper overlapping | -0.071 / -0.186 / not run | +0.597% (ss, code 63) | osc at tt and ss, extracted |
+| break-before-make input chopper, phase pull-ups three times the minimum | +0.796 / +0.061 / +0.930 | +1.274% (ff, code 0) | ext2_tt, ext2_ss, ext2_ff |
+| phase gates sized for their lines (this layout) | +1.300 / +1.502 / +1.230 | +1.834% (ss, code 0) | table above |
+
+The lock rows (+/-1% at code 32, codes 0 and 63) fail with the drawn amplifier, so the macro's configuration (signoff/odeum_wake.toml) still simulates the amplifier's schematic, with the ramp cell and the comparators extracted. The drawn cell is signed off on its own row in signoff/odeum_ota.toml, and the item stands in signoff/pending until TAIL carries less charge or the schematic is designed for the drawn load.
+

@@ -1,0 +1,19 @@
+# Trim step and centre
+
+The string's taps are geometric, so a code moves f by the same fraction everywhere. Two figures fix the step. Half a step is the worst best-code error, which we keep within 0.45% to leave room inside the 0.5% of freq_trimmed. The best codes at ss and ff, at 27 C and 1.8 V, must also lie between 2 and 61, so that mismatch and layout capacitance have codes left at both ends.
+
+- Span. At code 29 the trim bench reads 0.78634 MHz at ss and 1.31815 MHz at ff (run a2 below), a ratio of 1.676, so ss and ff are ln(1.676) / ln(1 + step) codes apart.
+- With a step of 0.96% a code (0.95% measured) the span is 54 codes, which leaves four codes at each end, but half a step is 0.475%.
+- The 0.85% a code first aimed at gives a span of 61 codes, more than the 59 between codes 2 and 61.
+- Only 0.87 to 0.90% a code meets both. The string is drawn at 0.89% (ratio 1.0089), which gives a span of 58.2 codes and half a step of 0.445%, so the centre must sit within about 0.4 of a code of 31.5.
+
+| Attempt | Ratio, tap 29 | Best codes tt / ss / ff | Run |
+|---|---|---|---|
+| 1 | 1.0096, 363.2 kOhm | 29 / 4 / 58 | trim in CI of 74ef9b9, ramp extracted, amplifier of attempt 5 |
+| 2 | 1.0089, 362.9 kOhm | 30 / 3 / 61 | a1, ramp and comparators extracted, fold amplifier's schematic |
+| 3 | 1.0089, 359.7 kOhm | 29 / 2 / 60 | a2, as a1 with the first drawn amplifier extracted |
+| 4 | 1.0089, 361.6 kOhm | see below | a4, the macro's configuration |
+
+Each run is `signoff sim` of the trim bench at tt, ss and ff with `--at temp=27 --at vdd=1.8`; a1 to a3 ran on copies of the string netlist with the ratio and tap shown.
+
+From a1 the exact ss and ff codes for 1.000 MHz are 2.74 and 61.1, so the tap of code 29 was lowered by 0.4 of a code to 361.6 kOhm. The drawn amplifier lowers f by about 2.8% at tt (note "Loop amplifier layout"), which is three codes, so the centre has to move again once the macro simulates it.
