@@ -170,9 +170,11 @@ yet, the finding stands in ``signoff/pending``.
    * - 3
      - The trim range has one code to spare at ss.
      - serious
-     - The string is drawn at 0.96% a code (0.95% measured at tt) and re-centred with the
-       ramp cell extracted: best codes 29, 4 and 58 at tt, ss and ff (trim). Half a step is 0.475%,
-       over the 0.45% aimed at (``signoff/pending``).
+     - The string is drawn at 0.89% a code, the only steps that give both half a step within
+       0.45% and ss and ff best codes between 2 and 61 lie between 0.87 and 0.90% (note "Trim
+       step and centre"). It is centred on the macro's configuration (ramp cell and
+       comparators extracted): best codes in the README. The drawn amplifier would move every
+       best code down by about three (``signoff/pending``).
      - Row freq_trimmed (trim bench) on the core with the ramp cell extracted.
        ``trim-samples`` (outside CI): every one of 10 mismatch samples reaches 0.995 to
        1.005 MHz at ss (codes 3 to 6) and at ff (codes 57 to 59).
@@ -245,38 +247,38 @@ yet, the finding stands in ``signoff/pending``.
 Results of the runs outside CI
 ------------------------------
 
-Each run is recorded in ``doc/runs`` by its make target, on the schematic netlists at tt
-unless noted.
+Each run is recorded in ``doc/runs`` by its make target at tt unless noted, with the ramp
+cell and the comparators extracted and the other cells on their schematics. The wake and
+trim runs on mismatch samples ran on earlier netlists, as noted.
 
-- ``mirror-unbalance``: one PMOS output mirror unit drawn 2% wide moves f by -0.007%, where
-  an unchopped mirror would move it by 1.0%.
-- ``ota-dc`` (ss): 58.4 dB of gain with the output at 0.2 V and 73.9 dB at the locked V_TH,
-  against the architecture's budget of 70 dB at 0.2 V. This budget is not met; the lock and
-  drift rows at ss hold.
+- ``mirror-unbalance``: one PMOS output mirror unit of the amplifier drawn 2% wide moves f
+  by -0.005%, where an unchopped mirror would move it by 1.0%.
+- ``ota-dc`` (ss): 52.1 dB of gain with the output at 0.2 V and 62.3 dB at the locked V_TH,
+  against the architecture's budget of 70 dB at 0.2 V. This budget is not met and stands in
+  ``signoff/pending``; the lock rows at ss hold.
 - ``wake-supply-ramp``: with EN tied high through a 50 us ramp of both supplies, READY stays
-  low until BIAS_OK and rises on the 13th CLK_RAW edge after it, 5.7 us after the supplies
+  low until BIAS_OK and rises on the 13th CLK_RAW edge after it, 7.8 us after the supplies
   pass 1.62 V.
 - ``wake-en-fall``: EN falls a quarter period into a CLK_OUT high phase. The last pulse
-  lasts 50.2% of the period, READY falls 0.1 ns after its falling edge, EN_CORE 0.7 ns after
+  lasts 50.0% of the period, READY falls 0.1 ns after its falling edge, EN_CORE 0.8 ns after
   READY, and CLK_OUT stays at 0 V afterwards.
-- ``block-currents``: bias 0.83, ramp and string 2.06, loop amplifier 0.43, comparators 0.65
-  and latch 0.14 uA, 4.10 uA for the core. The ramp cell is over its planned 1.0 uA by its
-  local mirror (0.9 uA), which the total of 4.23 uA with the sequencer still carries.
+- ``block-currents``: bias 0.81, ramp and string 2.31, loop amplifier 0.91 (schematic),
+  comparators 0.73 and latch 0.20 uA, 4.95 uA for the core.
 - ``crossings``: each block's shortest bench, the trim search at 27 C and 1.8 V, and osc at
-  code 32 and at the trimmed code, at the four crossings of the specification's ranges
-  (ramp cell extracted, the other cells on their schematics). The trimmed codes are 4, 58,
-  59 and 3, the lock at the trimmed code lies between +0.14 and +0.77%, and every block
-  bench meets its row except the ramp bench at ff, 85 C, 1.62 V with low R and C. There
-  its fixed phases let the ramp climb to 1.0 V, where the steering switch pinches off, so
-  droop_pct reads -99.3%. The loop at that crossing peaks at 0.66 V and locks (+0.36%).
-  This is listed in ``signoff/pending``.
-- ``wake-codes``: enable to ready at codes 0 and 63 at every corner lies between 8.9 and
-  23.7 us (ss, code 63), and the first cycle after ready within +0.19% of the settled
-  frequency.
-- ``wake-samples``: the wake bench on the 30 mismatch samples at tt fails in 8. In 7 the
-  latch rings at about 430 MHz when BIAS_OK releases it with V_TH and both ramps at ground,
-  so READY rises 2.9 to 4.6 us after EN on a burst of false cycles, and sample 29 reads
-  +1.22% for its first cycle. The other 22 samples are ready within 11.8 to 15.4 us (note
-  "The latch rings at wake-up in some mismatch samples"). This is listed in
-  ``signoff/pending``.
-- ``trim-samples``: see finding 3 of the review of the first circuit.
+  code 32 and at the trimmed code, at the four crossings of the specification's ranges.
+  The trimmed codes are 2, 61, 62 and 1 (ss at -40 C and 1.62 V, ff at 85 C and 1.62 V,
+  ss transistors with low R and C, ff transistors with high R and C), every one within
+  0.995 to 1.005 MHz, and the lock at the trimmed code lies between +0.37 and +0.90%.
+  Every block bench meets its row; the comparator's delay at ss, -40 C, 1.62 V is 98.2 ns
+  against 100 ns, and the ramp bench, which now ends each ramp at the highest peak, reads
+  -0.30% at ff, 85 C, 1.62 V. The two crossings of transistors and R and C in opposite
+  directions trim one code outside the 2 to 61 aimed at for the corners.
+- ``wake-codes``: enable to ready at codes 0 and 63 at every corner lies between 9.8 and
+  23.8 us (ss, code 63, against 25 us), and the first cycle after ready within +0.14% of
+  the settled frequency.
+- ``wake-samples``: the wake bench on the 30 mismatch samples at tt, on the netlists with the
+  holding latch and the fold amplifier as first entered (attempt 11, before its input
+  chopper was made break-before-make), with the ramp cell extracted: every sample ready within 12.1 to 16.1 us and its first cycle within
+  +0.47% (note "The latch rings at wake-up in some mismatch samples").
+- ``trim-samples``: see finding 3 of the review of the first circuit; these runs are on the
+  string of 0.96% a code and the first cut's amplifier, and are not run again yet.

@@ -4,7 +4,7 @@ odeum-wake is a 1.000 MHz RC relaxation oscillator hard macro on SKY130 with vol
 
 A beta-multiplier current flows down a trimmed res_high_po string, and matched copies charge two MIM ramp capacitors in turn. A three-current-mirror OTA integrates the difference between the active ramp and the string voltage V_R on C_I, and its output V_TH is the threshold of the two ramp comparators. In lock the mean of the active ramp equals V_R, so the half period is T_H = 2 R_T C / k and f = k / (4 R_T C): the comparator delay and offset drop out. A cycle-counting sequencer turns the raw clock into CLK_OUT and READY.
 
-The loop amplifier works large-signal on the sawtooth, so its offset and the imbalance of its mirrors would move f directly. Its input pair is chopped at the ramp phase and the two units of each mirror swap under their cascodes, so both errors change sign with the ramp. Nothing with a delay sits inside the chopper, because a delay there would add straight into the period (the note "A chopper at the ramp phase puts the amplifier delay into the period").
+The loop amplifier works large-signal on the sawtooth, so its offset and the imbalance of its mirrors would move f directly. Its input pair is chopped at the ramp phase through a break-before-make switch, its drains are chopped onto the sources of two fed fold cascodes that hold one potential across the swap, and the two units of each mirror swap under their cascodes, so offset and imbalance change sign with the ramp and no charge is left to cancel. Nothing with a delay sits inside the chopper, because a delay there would add straight into the period (the note "A chopper at the ramp phase puts the amplifier delay into the period").
 
 ```
  EN ──► sequencer ──EN_CORE──► bias ──I──► trim string ◄── T0..T5
@@ -19,7 +19,7 @@ The loop amplifier works large-signal on the sawtooth, so its offset and the imb
 
 ## Results
 
-The comparator and the ramp cell are drawn in Magic and signed off on their own extracted netlists. The macro's configuration, `signoff/odeum_wake.toml`, simulates the extracted ramp cell and the schematics of the other cells (xschem leaf cells with junction areas and wire-load estimates, the hand-written core and the synthesised sequencer on sky130_fd_sc_hd transistors). The comparator's extracted view is not in it yet, because it moves the lock past its row (note "The extracted comparator moves the lock"). The loop amplifier is not drawn. Corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and cap high), ff (1.98 V, 85 C, res and cap low).
+The loop amplifier, the comparator and the ramp cell are drawn in Magic and signed off on their own extracted netlists. The macro's configuration, `signoff/odeum_wake.toml`, simulates the extracted ramp cell and comparators and the schematics of the other cells (xschem leaf cells with junction areas, the hand-written core with wire-load estimates between cells, and the synthesised sequencer on sky130_fd_sc_hd transistors). The drawn amplifier is not in it yet: in the loop it reads a lock of +1.2 to +1.8% against the rows' 1%, mostly from the charge of its tail node's wiring and well, and it lowers f by about 2.8% (note "Loop amplifier layout", listed in `signoff/pending`). Corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and cap high), ff (1.98 V, 85 C, res and cap low).
 
 Every figure below comes from the `signoff run` of the clean-clone `.ci/run` of revision 74ef9b9 (schematic with the ramp cell extracted), except the drawn cells' own rows, which judge their extracted netlists in their own configurations.
 
@@ -48,12 +48,12 @@ Every figure below comes from the `signoff run` of the clean-clone `.ci/run` of 
 
 lock_pct is the mean of VACT against the mean of V_R, the amplifier's balance at its own pins. It follows f from code to code within 0.15% of f, but f sits 1.1 to 1.5% further below k / (4 R_T C) than it says, mostly because STEER dumps the old peak onto each new ramp (note "What the lock figure measures").
 
-Runs outside CI are recorded in `doc/runs` by their make targets. They ran between revisions a2fc91b and 74ef9b9, whose netlists are the same and whose bench changes move no figure by more than 0.013% of f (note "CI time").
+Runs outside CI are recorded in `doc/runs` by their make targets, with the ramp cell and comparators extracted unless noted.
 
-- `make crossings`: at the four crossings of the specification's ranges the trim search at 27 C and 1.8 V finds codes 4, 58, 59 and 3, and the lock at the trimmed code lies within +0.14 to +0.77%. Every block bench meets its row except the ramp bench at ff, 85 C, 1.62 V with low R and C, whose fixed phases drive the ramp to 1.0 V (listed in `signoff/pending`). The comparator there runs on its schematic.
-- `make wake-codes`: at codes 0 and 63 at every corner, enable to ready takes 8.9 to 23.7 us and the first cycle after ready lies within +0.19%.
-- `make wake-samples`: 8 of the 30 mismatch samples at tt fail. In 7 the latch rings when BIAS_OK releases it and READY rises on false cycles (note "The latch rings at wake-up in some mismatch samples", listed in `signoff/pending`).
-- `make trim-samples`: every one of 10 mismatch samples reaches 0.995 to 1.005 MHz at ss and at ff (trim search at 27 C and 1.8 V).
+- `make crossings`: at the four crossings of the specification's ranges the trim search at 27 C and 1.8 V finds codes 2, 61, 62 and 1, each within 0.995 to 1.005 MHz, and the lock at the trimmed code lies within +0.37 to +0.90%. Every block bench meets its row.
+- `make wake-codes`: at codes 0 and 63 at every corner, enable to ready takes 9.8 to 23.8 us and the first cycle after ready lies within +0.14%.
+- `make wake-samples`: all 30 mismatch samples at tt are ready within 12.1 to 16.1 us, with the first cycle within +0.47% (the holding latch and the fold amplifier before its break-before-make chopper, ramp cell extracted).
+- `make trim-samples`: every one of 10 mismatch samples reaches 0.995 to 1.005 MHz at ss and at ff (on the string of 0.96% a code and the first amplifier; not run again yet).
 
 Stretch rows, drift and jitter, stand as unmet in `signoff/pending`. The first circuit's design-review runs are also in `doc/runs`.
 
@@ -74,16 +74,17 @@ Stretch rows, drift and jitter, stand as unmet in `signoff/pending`. The first c
 
 | Cell | Ports | Current at tt |
 |---|---|---|
-| odeum_bias | VDD VSS EN PBIAS PCAS NBIAS NCAS BIAS_OK | 0.83 uA |
+| odeum_bias | VDD VSS EN PBIAS PCAS NBIAS NCAS BIAS_OK | 0.81 uA |
 | odeum_trim | TOP VSS T0..T5 VR VDD | none static |
-| odeum_ramp | VDD VSS EN PBIAS PCAS PH PHB IR VA VB VACT | 2.06 uA with the string, drawn (6696 um2) |
-| odeum_ota | INP INN OUT VDD VSS EN BIAS_OK PBIAS PCAS NBIAS NCAS PH PHB | 0.43 uA |
-| odeum_comp (two) | INP INN OUT VDD VSS EN PBIAS | 0.33 uA each, drawn (691 um2) |
-| odeum_latch | S R EN BIAS_OK PH PHB CLK VDD VSS | 0.14 uA |
+| odeum_ramp | VDD VSS EN PBIAS PCAS PH PHB IR VA VB VACT | 2.31 uA with the string, drawn (6696 um2) |
+| odeum_ota | INP INN OUT VDD VSS EN BIAS_OK PBIAS PCAS NBIAS NCAS PH PHB | 0.91 uA, drawn (7572 um2) |
+| odeum_comp (two) | INP INN OUT VDD VSS EN PBIAS | 0.36 uA each, drawn (691 um2) |
+| odeum_latch | S R EN BIAS_OK PH PHB CLK VDD VSS | 0.20 uA |
 | odeum_seq | CLK_RAW EN BIAS_OK READY CLK_OUT EN_CORE VDDD VSS | 0.12 uA |
 
-The trim cell has a VDD port for the inverters of its tap-select tree. The loop amplifier takes PH and PHB for its chopper, and BIAS_OK in place of a separate preset: while BIAS_OK is low it is a follower and presets V_TH to V_R. Currents are from the block-currents run and the wake bench at tt, on the schematic netlists.
+The trim cell has a VDD port for the inverters of its tap-select tree. The loop amplifier takes PH and PHB for its chopper, and BIAS_OK in place of a separate preset: while BIAS_OK is low it is a follower and presets V_TH to V_R. Currents are from the block-currents run (ramp cell and comparators extracted) and the wake bench at tt.
 
+![Loop amplifier layout, 7572 um2](doc/img/odeum_ota.png)
 ![Comparator layout, 28.8 x 24.0 um](doc/img/odeum_comp.png)
 ![Ramp cell layout](doc/img/odeum_ramp.png)
 

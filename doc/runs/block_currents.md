@@ -1,15 +1,15 @@
 # block_currents
 
-Recorded by `make block-currents` (scripts/record_run.tcl), schematic netlists, corner tt.
+Recorded by `make block-currents` (scripts/record_run.tcl), corner tt, with the ramp and comparator cells extracted and the other cells on their schematics.
 
 Each cell of odeum_core gets its own supply source; the core runs in lock at code 32.
 
 | Cell | Current |
 |---|---|
-| bias | 0.827 uA |
-| ramp and string | 2.058 uA |
+| bias | 0.807 uA |
+| ramp and string | 2.314 uA |
 | trim string logic | 0.000 uA |
-| loop amplifier | 0.430 uA |
-| two comparators | 0.651 uA |
-| latch | 0.137 uA |
-| core in all | 4.103 uA |
+| loop amplifier | 0.907 uA |
+| two comparators | 0.727 uA |
+| latch | 0.196 uA |
+| core in all | 4.950 uA |

@@ -1,9 +1,9 @@
 # wake_ff_code63
 
-Recorded by `make wake-ff-code63` (scripts/record_run.tcl), corner ff, with the ramp cell extracted and the other cells on their schematics.
+Recorded by `make wake-ff-code63` (scripts/record_run.tcl), corner ff, with the ramp and comparator cells extracted and the other cells on their schematics.
 
 | Figure | Value | Limit |
 |---|---|---|
-| ready_us | 14.01 us | 25 us |
-| ferr_pct | +0.025% | +/-1% |
-| f_settled_mhz | 0.9255 MHz | |
+| ready_us | 14.41 us | 25 us |
+| ferr_pct | +0.031% | +/-1% |
+| f_settled_mhz | 0.9503 MHz | |
