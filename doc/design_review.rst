@@ -219,9 +219,10 @@ yet, the finding stands in ``signoff/pending``.
        for 2 us by a bench switch, in place of an operating point and a restart, take their
        figures from 11 us and end once they are in; reltol is 3e-4, and the loop benches
        step at 5 ns. See the note "CI time", with the comparison of every figure.
-     - The CPU time that .ci/run prints, by bench and in all: 129 core-minutes and 1050 s of
-       wall time on 8 cores for the clean clone of revision 74ef9b9, and 137 core-minutes
-       and 1115 s for 4126aa3 with the same netlists and benches.
+     - The CPU time that .ci/run prints, by bench and in all: 137 core-minutes and 1115 s of
+       wall time on 8 cores for the clean clone of revision 4126aa3. With the comparators
+       extracted and the fold amplifier, revision 969226f took 188 core-minutes and 1608 s,
+       over the budget again (``signoff/pending``).
    * - 10
      - VDDA and VDDD are separate pins with no level shifter.
      - minor

@@ -21,30 +21,33 @@ The loop amplifier works large-signal on the sawtooth, so its offset and the imb
 
 The loop amplifier, the comparator and the ramp cell are drawn in Magic and signed off on their own extracted netlists. The macro's configuration, `signoff/odeum_wake.toml`, simulates the extracted ramp cell and comparators and the schematics of the other cells (xschem leaf cells with junction areas, the hand-written core with wire-load estimates between cells, and the synthesised sequencer on sky130_fd_sc_hd transistors). The drawn amplifier is not in it yet: in the loop it reads a lock of +1.2 to +1.8% against the rows' 1%, mostly from the charge of its tail node's wiring and well, and it lowers f by about 2.8% (note "Loop amplifier layout", listed in `signoff/pending`). Corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and cap high), ff (1.98 V, 85 C, res and cap low).
 
-Every figure below comes from the `signoff run` of the clean-clone `.ci/run` of revision 74ef9b9 (schematic with the ramp cell extracted), except the drawn cells' own rows, which judge their extracted netlists in their own configurations.
+Every figure below comes from the `signoff run` of the clean-clone `.ci/run` of revision 969226f (schematic with the ramp cell and comparators extracted), except the drawn cells' own rows, which judge their extracted netlists in their own configurations.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Frequency at middle code 32 (function) | 0.70 to 1.45 MHz (tt 0.90 to 1.10) | 0.9720 MHz | 0.7851 MHz | 1.2408 MHz |
-| Lock at code 32, mean of VACT against V_R (lock) | +/-1% | +0.33% | +0.36% | +0.44% |
-| Lock at codes 0 and 63 (own row lock_codes) | +/-1% | +0.73%, -0.07% | +0.83%, -0.08% | +0.85%, +0.03% |
-| Frequency at the best trim code, 27 C, 1.8 V (freq_trimmed) | 0.995 to 1.005 MHz | 0.9999 MHz (code 29) | 0.9975 MHz (code 4) | 1.0008 MHz (code 58) |
-| Untrimmed spread, sigma/mean of 30 samples at tt (spread) | 1% | 0.65% | | |
-| Drift against 27 C and 1.8 V at code 32, -40 to 85 C, 1.62 to 1.98 V (drift) | +/-4% | -3.03 to +2.63% over all corners | | |
-| Running current, macro after ready (run_current) | 6 uA | 4.47 uA | | |
-| Core current at code 32 (osc) | | 4.34 uA | 3.06 uA | 6.08 uA |
-| Power-down current (pd_current) | 50 nA | | | 6.1 nA |
-| Enable to ready (wake_time) | 25 us | 14.35 us | 19.08 us | 11.08 us |
-| First cycle after ready against settled (wake_freq) | +/-1% | +0.051% | +0.040% | +0.055% |
-| Overshoot after a four-code step (step_overshoot) | 10% | 0.031% | 0.084% | 0.035% |
-| Ringing, cycles 30 to 40 after the step (step_ringing) | 2% | 0.056% | 0.149% | 0.050% |
-| Amplifier phase margin (ota_stability, schematic) | 60 deg | 77.1 deg | 76.2 deg | 76.6 deg |
+| Frequency at middle code 32 (function) | 0.70 to 1.45 MHz (tt 0.90 to 1.10) | 0.9783 MHz | 0.7884 MHz | 1.2514 MHz |
+| Lock at code 32, mean of VACT against V_R (lock) | +/-1% | +0.59% | +0.83% | +0.45% |
+| Lock at codes 0 and 63 (own row lock_codes) | +/-1% | +0.71%, +0.59% | +0.91%, +0.80% | +0.61%, +0.42% |
+| Frequency at the best trim code, 27 C, 1.8 V (freq_trimmed) | 0.995 to 1.005 MHz | 0.9958 MHz (code 30) | 1.0026 MHz (code 2) | 0.9975 MHz (code 61) |
+| Untrimmed spread, sigma/mean of 30 samples at tt (spread) | 1% | 0.97% | | |
+| Drift against 27 C and 1.8 V at code 32, -40 to 85 C, 1.62 to 1.98 V (drift) | +/-4% | -3.13 to +2.81% over all corners | | |
+| Running current, macro after ready (run_current) | 6 uA | 5.08 uA | | |
+| Core current at code 32 (osc) | | 4.95 uA | 3.48 uA | 7.13 uA |
+| Power-down current (pd_current) | 50 nA | | | 6.6 nA |
+| Enable to ready (wake_time) | 25 us | 15.08 us | 19.61 us | 11.74 us |
+| First cycle after ready against settled (wake_freq) | +/-1% | +0.046% | +0.041% | +0.057% |
+| Overshoot after a four-code step (step_overshoot) | 10% | 0.029% | 0.057% | 0.024% |
+| Ringing, cycles 30 to 40 after the step (step_ringing) | 2% | 0.05% | 0.12% | 0.02% |
+| Amplifier phase margin (ota_stability, schematic in the macro) | 60 deg | 80.2 deg | 77.9 deg | 79.9 deg |
+| Amplifier phase margin (ota_stability, odeum_ota extracted) | 60 deg | 79.2 deg | 77.1 deg | 78.9 deg |
 | Bias start-up (bias_startup) | 5 us | 2.59 us | 4.02 us | 1.56 us |
 | BIAS_OK on 30 mismatch samples at tt, latest (own row bias_ok_samples) | 5 us | 3.64 us | | |
 | Sequencer bench failures (seq_bench) | 0 | 0 | | |
-| Period jitter estimate (jitter, stretch) | 0.1% | 0.162% | 0.178% | 0.147% |
-| Comparator delay (comp_function, odeum_comp extracted) | 100 ns | 69.0 ns | 97.9 ns | 50.5 ns |
-| Ramp linearity, worse of VA and VB (ramp_function, odeum_ramp extracted) | +/-1% | +0.19% | +0.55% | +0.15% |
+| Period jitter estimate (jitter, stretch) | 0.1% | 0.158% | 0.172% | 0.144% |
+| Comparator delay (comp_function, odeum_comp extracted) | 100 ns | 69.3 ns | 98.2 ns | 50.7 ns |
+| Ramp linearity, worse of VA and VB (ramp_function, odeum_ramp extracted) | +/-1% | -0.11% | -0.20% | -0.05% |
+
+The untrimmed spread sits 0.03% inside its limit: the extracted comparators and the fold amplifier raised it from 0.65%, and no run has split the two yet. The core draws 7.1 uA at ff; the current row holds at typical only.
 
 lock_pct is the mean of VACT against the mean of V_R, the amplifier's balance at its own pins. It follows f from code to code within 0.15% of f, but f sits 1.1 to 1.5% further below k / (4 R_T C) than it says, mostly because STEER dumps the old peak onto each new ramp (note "What the lock figure measures").
 
@@ -97,21 +100,22 @@ Two commands do all the set-up on a fresh machine of this kind (they install the
 
 `make signoff` runs the project's sign-off, `signoff run signoff/odeum_wake.toml`, which the project needs as a tool. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means that what failed is on the pending list, `signoff/pending`, with its reason. CI (`.ci/run`) builds everything from source (netlists, the sequencer and the layouts), runs the tests and `make osc`, runs the whole sign-off on each configuration in `signoff/` (odeum_wake, odeum_comp, odeum_ramp, odeum_ota), and prints the pending list, the CPU time of the ngspice runs by bench, its wall time and its CPU time.
 
-The osc, drift, trim and step benches start near lock: a bench switch holds V_TH at 1.82 V_R for the first 2 us. osc, drift and trim take their figures from 11 us and end once the window is in, and the step bench steps the code at 14 and 69 us (note "CI time", with the comparison that shows no figure moving by a tenth of its margin). The clean-clone `.ci/run` of revision 4126aa3 took 1115 s of wall time on 8 cores and 8222 s of CPU time (137 core-minutes, against the 150 aimed at), so a 2-core machine needs about 70 minutes. The run of 74ef9b9, with the same netlists and benches, took 1050 s and 129 core-minutes. The analysis time of the ngspice runs of 4126aa3, bench by bench:
+The osc, drift, trim and step benches start near lock: a bench switch holds V_TH at 1.82 V_R for the first 2 us. osc, drift and trim take their figures from 11 us and end once the window is in, and the step bench steps the code at 14 and 69 us (note "CI time", with the comparison that shows no figure moving by a tenth of its margin). The clean-clone `.ci/run` of revision 969226f took 1608 s of wall time on 8 cores and 11295 s of CPU time (188 core-minutes), over the 150 aimed at, so a 2-core machine needs about 95 minutes. Revision 4126aa3 took 1115 s and 137 core-minutes. Each loop transient is about 40% slower with the comparators extracted and the fold amplifier with its chopper gates (listed in `signoff/pending`). The analysis time of the ngspice runs of 969226f, bench by bench:
 
 | Bench | Runs | Analysis time |
 |---|---|---|
-| osc (corners, codes 0 and 63, 30 spread samples) | 39 | 2274 s |
-| step | 3 | 1461 s |
-| drift (two transients a run) | 12 | 1285 s |
-| wake | 3 | 1189 s |
-| bias_start (corners and 30 samples) | 33 | 806 s |
-| trim | 8 | 476 s |
-| jitter | 3 | 213 s |
-| pd | 1 | 172 s |
-| osc of the main job (`make osc`, tt and codes 0 and 63) | 3 | 162 s |
-| drawn cells' own benches (comp, ramp) and ota_ac | 12 | 30 s |
-| all | | 8068 s |
+| osc (corners, codes 0 and 63, 30 spread samples) | 39 | 3200 s |
+| step | 3 | 2041 s |
+| drift (two transients a run) | 12 | 1888 s |
+| wake | 3 | 1556 s |
+| bias_start (corners and 30 samples) | 33 | 872 s |
+| trim | 10 | 849 s |
+| osc of the main job (`make osc`, tt and codes 0 and 63) | 3 | 238 s |
+| pd | 1 | 215 s |
+| jitter | 3 | 202 s |
+| drawn cells' own benches (comp, ramp, ota_ac) | 9 | 43 s |
+| ota_ac in the macro's configuration | 3 | 1 s |
+| all | | 11106 s |
 
 ## Layout of the repository
 

@@ -59,3 +59,7 @@ The clean-clone `.ci/run` of revision 74ef9b9 took 1050 s of wall time on 8 core
 | 5 ns step limit in step | ringing at tt 0.117% against 0.015%, noise of the integration in a cycle-to-cycle figure |
 | 5 ns step limit in wake | READY dropped for 4.5 us at ff, code 32 and code 0 (note "The wake bench needs its 2 ns step") |
 | 50 ns step limit in bias_start | start_us moves by -0.058 us at ss for under 10% of time |
+
+## Extracted comparators and the fold amplifier
+
+The clean-clone run of revision 969226f took 1608 s of wall time and 188 core-minutes, over the budget again. Its benches and tolerances are those of 4126aa3. What changed is the netlist: the comparators are simulated extracted, and the loop amplifier has the fold cascodes, the feed sources, the PBIAS filter and the break-before-make chopper gates. Every loop transient takes about 40% more analysis time (osc 3200 s against 2274 s over the same 39 runs, step 2041 against 1461 s, drift 1888 against 1285 s, wake 1556 against 1189 s). No cut has been tried yet, and the item stands in `signoff/pending` (ci_budget).
