@@ -60,7 +60,7 @@ Runs outside CI are recorded in `doc/runs` by their make targets, with the ramp 
 
 Stretch rows, drift and jitter, stand as unmet in `signoff/pending`. The first circuit's design-review runs are also in `doc/runs`.
 
-![Ramps, V_TH, V_R and CLK_RAW at tt, middle code, from make osc (schematic)](doc/img/osc_typical.png)
+![Ramps, V_TH, V_R and CLK_RAW at tt, middle code, from make osc in the CI of 969226f (ramp cell and comparators extracted)](doc/img/osc_typical.png)
 
 ## Pins
 
