@@ -47,6 +47,8 @@ Every figure below comes from the `signoff run` of the clean-clone `.ci/run` of 
 | Comparator delay (comp_function, odeum_comp extracted) | 100 ns | 69.3 ns | 98.2 ns | 50.7 ns |
 | Ramp linearity, worse of VA and VB (ramp_function, odeum_ramp extracted) | +/-1% | -0.11% | -0.20% | -0.05% |
 
+In that run `signoff run` ends SIGNOFF PASS on odeum_comp, odeum_ramp and odeum_ota, and SIGNOFF OPEN on odeum_wake, whose open items are all in `signoff/pending`.
+
 The untrimmed spread sits 0.03% inside its limit: the extracted comparators and the fold amplifier raised it from 0.65%, and no run has split the two yet. The core draws 7.1 uA at ff; the current row holds at typical only.
 
 lock_pct is the mean of VACT against the mean of V_R, the amplifier's balance at its own pins. It follows f from code to code within 0.15% of f, but f sits 1.1 to 1.5% further below k / (4 R_T C) than it says, mostly because STEER dumps the old peak onto each new ramp (note "What the lock figure measures").
