@@ -122,7 +122,8 @@ Findings of the second review
      - Nothing with a delay sits inside a chopper switched at the ramp swap. The measured
        delay of the pair and NMOS mirrors, 58 to 73 ns, would have moved f by 24 to 29%.
        Only the pair and its switches are chopped; the charge its drains carry across the
-       swap is cancelled by 4 fF cross capacitors to the opposite gates.
+       swap was first cancelled by 4 fF cross capacitors, and is now removed at its cause by
+       the fold cascodes (review of the first circuit, finding 2).
      - ota_delay and ota_bal block benches at tt, ss and ff (note "A chopper at the ramp
        phase puts the amplifier delay into the period"); lock rows (osc) at every corner.
 
