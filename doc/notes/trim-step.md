@@ -12,8 +12,10 @@ The string's taps are geometric, so a code moves f by the same fraction everywhe
 | 1 | 1.0096, 363.2 kOhm | 29 / 4 / 58 | trim in CI of 74ef9b9, ramp extracted, amplifier of attempt 5 |
 | 2 | 1.0089, 362.9 kOhm | 30 / 3 / 61 | a1, ramp and comparators extracted, fold amplifier's schematic |
 | 3 | 1.0089, 359.7 kOhm | 29 / 2 / 60 | a2, as a1 with the first drawn amplifier extracted |
-| 4 | 1.0089, 361.6 kOhm | see below | a4, the macro's configuration |
+| 4 | 1.0089, 361.6 kOhm | 30 / 3 / 62 | a4, the macro's configuration (ramp cell and comparators extracted, amplifier schematic) |
+| 5 | 1.0089, 364.2 kOhm | 30 / 2 / 61 | a5, as a4; the trim row of the CI of 969226f reads the same |
 
-Each run is `signoff sim` of the trim bench at tt, ss and ff with `--at temp=27 --at vdd=1.8`; a1 to a3 ran on copies of the string netlist with the ratio and tap shown.
+Each run is `signoff sim` of the trim bench at tt, ss and ff with `--at temp=27 --at vdd=1.8`; a1 to a3 ran on copies of the string netlist with the ratio and tap shown, a4 and a5 on the project's.
 
-From a1 the exact ss and ff codes for 1.000 MHz are 2.74 and 61.1, so the tap of code 29 was lowered by 0.4 of a code to 361.6 kOhm. The drawn amplifier lowers f by about 2.8% at tt (note "Loop amplifier layout"), which is three codes, so the centre has to move again once the macro simulates it.
+- Centring. From a1 the exact ss and ff codes for 1.000 MHz were 2.74 and 61.1, a centre 0.4 of a code high. Attempt 4 lowered the tap of code 29 to move it, but a lower tap raises f and so moves every best code up, and ff went to code 62. The fix was a higher tap: from a4 the exact codes were 3.11 and 61.52, so the tap went up by 0.8 of a code to 364.2 kOhm, and a5 finds codes 2 and 61 (1.0026 and 0.9975 MHz), 30 at tt (0.9958 MHz).
+- The drawn amplifier lowers f by about 2.8% at tt (note "Loop amplifier layout"), which is three codes, so the centre has to move again once the macro simulates it.
