@@ -102,7 +102,7 @@ $(REVIEW_RUNS): setup all
 CROSSINGS := ss-cold-low ff-hot-low ss-rc-low ff-rc-high
 WAKE_CODES := tt-code0 tt-code63 ss-code0 ss-code63 ff-code0 ff-code63
 
-.PHONY: crossings wake-codes wake-samples trim-samples
+.PHONY: crossings wake-codes wake-samples trim-samples spread-samples
 crossings: $(CROSSINGS:%=crossing-%)
 wake-codes: $(WAKE_CODES:%=wake-%)
 trim-samples: trim-samples-ss trim-samples-ff
@@ -115,6 +115,9 @@ wake-%: setup all
 
 wake-samples: setup all
 	tclsh scripts/record_run.tcl wake_samples
+
+spread-samples: setup all
+	tclsh scripts/record_run.tcl spread_samples
 
 trim-samples-%: setup all
 	tclsh scripts/record_run.tcl trim_samples $*

@@ -13,7 +13,7 @@ odeum_core in lock at middle code
 
 .control
 set num_threads=1
-save v(clk_raw) v(xcore.vact) v(xcore.vr) v(xcore.vth) v(xcore.va) v(xcore.vb) i(vsupply)
+save v(clk_raw) v(vdda) v(xcore.vact) v(xcore.vr) v(xcore.vth) v(xcore.va) v(xcore.vb) i(vsupply)
 tran 2n $&osc_stop 0 5n
 
 * Four whole periods once the loop has settled
@@ -26,6 +26,15 @@ meas tran idd avg i(vsupply) from=t_start to=t_end
 let lock_pct = 100 * (vact_avg - vr_avg) / vr_avg
 let idd_ua = -idd * 1e6
 print freq_mhz lock_pct idd_ua
+
+* Phase balance: CLK_RAW duty and the VA and VB peaks over the same periods
+meas tran clk_avg avg v(clk_raw) from=t_start to=t_end
+meas tran vdda_avg avg v(vdda) from=t_start to=t_end
+meas tran va_peak max v(xcore.va) from=t_start to=t_end
+meas tran vb_peak max v(xcore.vb) from=t_start to=t_end
+let duty_pct = 100 * clk_avg / vdda_avg
+let peak_diff_pct = 200 * (va_peak - vb_peak) / (va_peak + vb_peak)
+print duty_pct peak_diff_pct
 
 * Last three periods for the datasheet plot
 linearize v(xcore.va) v(xcore.vb) v(xcore.vth) v(xcore.vr) v(clk_raw)

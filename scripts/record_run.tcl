@@ -208,6 +208,30 @@ switch -- $run {
     }
     record $run tt [concat [list "Latest ready_us [format %.2f $worst_ready] us (limit 25 us), largest ferr_pct [format %.3f $worst_error]% (limit 1%)." ""] $lines]
   }
+  spread_samples {
+    # The osc bench on the 30 fixed-seed mismatch samples of the spread row, at tt and code 32
+    set out [file join build runs spread_samples]
+    sim "osc on 30 samples" $config osc --corner tt --samples 30 -j 3 --out $out
+    set logs [lsort -dictionary [glob -nocomplain [file join $out spec osc tt_sample_* run.log]]]
+    if {[llength $logs] != 30} { error "expected 30 sample logs, found [llength $logs]" }
+    set lines [list "| Sample | freq_mhz | lock_pct | duty_pct | peak_diff_pct |" "|---|---|---|---|---|"]
+    set frequencies {}
+    set duties {}
+    foreach log $logs {
+      set text [read_text $log]
+      set frequency [figure $text freq_mhz]
+      set duty [figure $text duty_pct]
+      lappend frequencies $frequency
+      lappend duties $duty
+      lappend lines "| [lindex [split [file tail [file dirname $log]] _] end] | [format %.5f $frequency] | [format %+.3f [figure $text lock_pct]] | [format %.2f $duty] | [format %+.2f [figure $text peak_diff_pct]] |"
+    }
+    set mean [expr {[tcl::mathop::+ {*}$frequencies] / 30.0}]
+    set squares 0.0
+    foreach frequency $frequencies { set squares [expr {$squares + ($frequency - $mean) ** 2}] }
+    set sigma [expr {sqrt($squares / 29.0)}]
+    set summary "Mean [format %.5f $mean] MHz, sigma/mean [format %.3f [expr {100 * $sigma / $mean}]]% (sample standard deviation), CLK_RAW duty [format %.2f [tcl::mathfunc::min {*}$duties]] to [format %.2f [tcl::mathfunc::max {*}$duties]]%."
+    record $run "tt, code 32" [concat [list $summary ""] $lines]
+  }
   trim_samples {
     # The trim search on 10 fixed-seed mismatch samples at one corner
     set corner [lindex $argv 1]
