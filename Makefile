@@ -51,7 +51,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layouts: $(LAYOUT_CELLS:%=build/layout/%.mag)
 
-build/layout/%.mag: layout/%.tcl | build
+build/layout/%.mag: layout/%.tcl layout/drawing.tcl | build
 	@mkdir -p build/layout
 	rm -f build/layout/$*.mag
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.magic.log 2>&1 < /dev/null \

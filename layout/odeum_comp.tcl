@@ -87,10 +87,7 @@ set rows {
     }
 }
 
-proc rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
+source [file join [file dirname [info script]] drawing.tcl]
 
 proc track_y {channel net} {
     global track rail

@@ -124,7 +124,7 @@ The osc, drift, trim and step benches start near lock: a bench switch holds V_TH
 | Folder | Contents |
 |---|---|
 | xschem | leaf cells (bias, trim, ramp, loop amplifier, comparator, latch) |
-| layout | one Magic script for each drawn cell (comparator, ramp cell); make writes the layouts into build/layout |
+| layout | one Magic script for each drawn cell (comparator, ramp cell, loop amplifier) and drawing.tcl, the drawing procedures that they share; make writes the layouts into build/layout |
 | spice | odeum_core and odeum_wake, hand-written above the leaves |
 | rtl, tb | the sequencer in SystemVerilog and its self-checking testbench |
 | scripts | Tcl: schematic generators, synthesis, the sequencer's SPICE netlist, the main job |
