@@ -98,11 +98,12 @@ $(REVIEW_RUNS): setup all
 	tclsh scripts/record_run.tcl $(subst -,_,$@)
 
 # Crossings of the specification's ranges, the wake bench at the ends of the trim range
-# and on mismatch samples, and the trim search on mismatch samples. Each writes doc/runs.
+# and on mismatch samples, the trim search, the spread row's osc runs and the comparator
+# on mismatch samples. Each writes doc/runs.
 CROSSINGS := ss-cold-low ff-hot-low ss-rc-low ff-rc-high
 WAKE_CODES := tt-code0 tt-code63 ss-code0 ss-code63 ff-code0 ff-code63
 
-.PHONY: crossings wake-codes wake-samples trim-samples spread-samples
+.PHONY: crossings wake-codes wake-samples trim-samples spread-samples comp-samples
 crossings: $(CROSSINGS:%=crossing-%)
 wake-codes: $(WAKE_CODES:%=wake-%)
 trim-samples: trim-samples-ss trim-samples-ff
@@ -118,6 +119,9 @@ wake-samples: setup all
 
 spread-samples: setup all
 	tclsh scripts/record_run.tcl spread_samples
+
+comp-samples: setup all
+	tclsh scripts/record_run.tcl comp_samples
 
 trim-samples-%: setup all
 	tclsh scripts/record_run.tcl trim_samples $*

@@ -4,8 +4,8 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 
 # STRING
-set r_code29 364.2e3         ;# tap 29 to VSS, ss and ff best codes centred on code 31.5
-set ratio 1.0089           ;# geometric step a code: half a step within 0.45%, codes 2 to 61 span ss to ff
+set r_code29 354.1e3         ;# tap 29 to VSS, ss and ff best codes centred on code 31.5
+set ratio 1.0090           ;# geometric step a code: half a step within 0.45%, codes 2 to 61 span ss to ff
 set width 2                ;# res_high_po width in um
 set base_devices 8         ;# devices in series below tap 0
 
@@ -56,7 +56,7 @@ for {set code 1} {$code < 64} {incr code} {
     set top [expr {$code == 63 ? "TOP" : "TAP$code"}]
     set length [drawn_length [expr {[tap_resistance $code] - [tap_resistance [expr {$code - 1}]]}]]
     resistor RS$code [expr {200 * ($code % 16)}] [expr {200 + 200 * ($code / 16)}] $length $top "TAP[expr {$code - 1}]" \
-        [expr {$code == 1 ? "0.89% a code drawn, heads included" : ""}]
+        [expr {$code == 1 ? "0.90% a code drawn, heads included" : ""}]
 }
 
 # TAP-SELECT TREE

@@ -232,6 +232,25 @@ switch -- $run {
     set summary "Mean [format %.5f $mean] MHz, sigma/mean [format %.3f [expr {100 * $sigma / $mean}]]% (sample standard deviation), CLK_RAW duty [format %.2f [tcl::mathfunc::min {*}$duties]] to [format %.2f [tcl::mathfunc::max {*}$duties]]%."
     record $run "tt, code 32" [concat [list $summary ""] $lines]
   }
+  comp_samples {
+    # The comparator bench on 30 fixed-seed mismatch samples at ss. The bench's bias is a
+    # bench source, so the samples carry the comparators' own mismatch, not the bias cell's.
+    set out [file join build runs comp_samples]
+    sim "comp on 30 samples" $config comp --corner ss --samples 30 -j 3 --out $out
+    set logs [lsort -dictionary [glob -nocomplain [file join $out spec comp ss_sample_* run.log]]]
+    if {[llength $logs] != 30} { error "expected 30 sample logs, found [llength $logs]" }
+    set lines [list "| Sample | delay_ns |" "|---|---|"]
+    set delays {}
+    foreach log $logs {
+      set delay [figure [read_text $log] delay_ns]
+      lappend delays $delay
+      lappend lines "| [lindex [split [file tail [file dirname $log]] _] end] | [format %.1f $delay] |"
+    }
+    set over 0
+    foreach delay $delays { incr over [expr {$delay > 100.0}] }
+    set summary "Longest delay [format %.1f [tcl::mathfunc::max {*}$delays]] ns, shortest [format %.1f [tcl::mathfunc::min {*}$delays]] ns, $over of 30 over the 100 ns of comp_function."
+    record $run ss [concat [list $summary ""] $lines]
+  }
   trim_samples {
     # The trim search on 10 fixed-seed mismatch samples at one corner
     set corner [lindex $argv 1]
