@@ -166,7 +166,7 @@ proc item_offset {items target gap} {
 
 set pitch 0.5
 set track_order {
-    VDD PBIASI SUPPLY PCAS PBIAS NCAS TAILC TAIL X1 X2 G1 G2 F1 F2 A1 A2 UB1 UB2 B1 B2
+    VDD PBIASI SUPPLY PCAS PBIAS NCAS TAILC TAIL WELL X1 X2 G1 G2 F1 F2 A1 A2 UB1 UB2 B1 B2
     U5 U6 P5 P6 PD OUT S1 S3 S2 S4 U1 U3 U2 U4 INP INN INNI VSS
     CA CBB CIA PH EN ENB BIAS_OK OKB PRE PRE1 RUN RUN1 CAB CB CIB PHB CA1 CB1 CIA1 CIB1
 }
@@ -322,8 +322,8 @@ set top [device_row logic_p pfet $top {
     {MCF3 5 5 VDD PBIASI VDD} {MCF4 5 5 VDD PBIASI VDD} tap
     {MCA1 3.78 0.35 VDD PH CA1} {MCA2 5 0.35 CA1 OKB CAB} {MCA5 2.52 0.35 VDD CAB CA}
     {MCB1 3.78 0.35 VDD PHB CB1} {MCB2 5 0.35 CB1 VSS CBB} {MCB5 2.52 0.35 VDD CBB CB}
-    {MIA1 3.78 0.35 VDD CAB CIA1} {MIA2 3.78 0.35 CIA1 CIB CIA}
-    {MIB1 3.78 0.35 VDD CBB CIB1} {MIB2 3.78 0.35 CIB1 CIA CIB} tap
+    {MIA1 5 0.35 VDD CAB CIA1} {MIA2 5 0.35 CIA1 CIB CIA}
+    {MIB1 5 0.35 VDD CBB CIB1} {MIB2 5 0.35 CIB1 CIA CIB} tap
     {MEP 0.42 0.35 VDD EN ENB} {MOKP 0.42 0.35 VDD BIAS_OK OKB}
     {MPR1 0.42 0.35 VDD ENB PRE1} {MPR2 0.42 0.35 PRE1 BIAS_OK PRE}
     {MRN1 0.42 0.35 VDD ENB RUN1} {MRN2 0.42 0.35 RUN1 OKB RUN} tap
@@ -342,31 +342,34 @@ set top [device_row mirror_p pfet $top {
 }]
 
 # ---- TAIL AND FEED -------------------------------------------------------------
-# The tail units sit together with their cascodes, TAIL between the two cascodes.
-# MB1 and MB2 stay whole, side by side: half-width units lose gain (note "Loop
-# amplifier layout: split feed sources").
+# The tail units sit together with their cascode, and the replica's source MRS
+# beside them. The empty space is that of a second cascode, dropped to take its
+# drain off TAIL, and keeps the rows below in place. MB1 and MB2 stay whole, side
+# by side: half-width units lose gain (note "Loop amplifier layout: split feed
+# sources").
 
 set top [device_row tail pfet $top {
     tap {MSW 1 0.35 VDD ENB SUPPLY}
     {MB1 1 4 SUPPLY PBIASI UB1} {MB2 1 4 UB2 PBIASI SUPPLY} tap
     {MT1 2 4 SUPPLY PBIASI TAILC} {MT2 2 4 TAILC PBIASI SUPPLY}
-    {MTC1 0.42 1 TAILC PCAS TAIL} {MTC2 0.42 1 TAIL PCAS TAILC} tap
+    {MTC1 0.42 1 TAILC PCAS TAIL} {space 2.28}
+    {MT3 2 4 TAILC PBIASI SUPPLY} {MRS 1 4 SUPPLY PBIASI WELL} tap
     {MWA7 0.42 0.35 UB1 CB B1} {MWB8 0.42 0.35 UB2 CA B1} {MBC1 1 1 B1 PCAS A1}
     {MBC2 1 1 A2 PCAS B2} {MWB7 0.42 0.35 B2 CA UB1} {MWA8 0.42 0.35 B2 CB UB2} tap
 }]
 set tail_x [expr {[tcl::mathfunc::max {*}$vias(tail_down,TAIL)] / 2.0 + [tcl::mathfunc::min {*}$vias(tail_down,TAIL)] / 2.0}]
 
 # ---- INPUT PAIR ----------------------------------------------------------------
-# ABBA with a dummy at each end, in its own well on TAIL, with the sources and
-# drains up towards the tail cascodes. The gap is the diffusion spacing, so the
-# well stays small.
+# ABBA with a replica unit at each end in place of dummies, in its own well on
+# WELL, with the sources and drains up towards the tail cascodes. The gap is the
+# diffusion spacing, so the well stays small.
 
 set pair_gap 0.35
 set pair {
-    {tap TAIL} {MD1 0.42 0.5 TAIL TAIL TAIL}
+    {tap WELL} {MR1 0.42 0.5 VSS G1 WELL}
     {M1_1 0.42 0.5 X1 G1 TAIL} {M2_1 0.42 0.5 TAIL G2 X2}
     {M2_2 0.42 0.5 X2 G2 TAIL} {M1_2 0.42 0.5 TAIL G1 X1}
-    {MD2 0.42 0.5 TAIL TAIL TAIL} {tap TAIL}
+    {MR2 0.42 0.5 WELL G2 VSS} {tap WELL}
 }
 set pair_middle [expr {([item_offset $pair M2_1 $pair_gap] + [item_offset $pair M2_2 $pair_gap]) / 2.0}]
 set top [device_row pair pfet $top $pair 1 $pair_gap [expr {$tail_x - $pair_middle}]]
@@ -560,15 +563,16 @@ foreach channel [array names shields] {
 }
 
 # ---- WELLS ---------------------------------------------------------------------
-# One well for the three PMOS rows, and the pair's own well on TAIL drawn as
-# tight as the taps and devices allow.
+# One well for the three PMOS rows, and the pair's own well on WELL. The pair's
+# well reaches up under the TAIL tracks and trunk to the spacing from the upper
+# well, so that their capacitance lands on WELL and not on the substrate.
 
 set well_right 0
 foreach index {logic_p mirror_p tail} {
     set well_right [expr {max($well_right, [lindex $well_spans($index) 1])}]
 }
 rect nwell -0.6 [expr {[lindex $well_spans(tail) 2] - 0.6}] [expr {$well_right + 0.6}] [expr {[lindex $well_spans(logic_p) 3] + 0.9}]
-rect nwell [expr {$pair_x0 - 0.18}] [expr {$pair_y1 - 0.92}] [expr {$pair_x1 + 0.18}] [expr {$pair_y1 + 0.31}]
+rect nwell [expr {$pair_x0 - 0.18}] [expr {$pair_y1 - 0.92}] [expr {$pair_x1 + 0.18}] [expr {[lindex $well_spans(tail) 2] - 0.6 - 1.3}]
 
 # ---- PORTS ---------------------------------------------------------------------
 # NBIAS is not used inside the cell and has a pad of its own.

@@ -7,7 +7,8 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts xschem_sheet.tcl]
 
 # SIZES
-set ota_tail_units 2
+set ota_tail_units 3
+set ota_tail_cascodes 1
 set ota_pair_w 0.42
 set ota_pair_l 0.5
 set ota_nmos_w 2
@@ -47,8 +48,10 @@ mos nfet MSF [cx 2] [ry 7] 0.42 0.15 OUT PRE INNI VSS "follower feedback"
 # Tail
 mos pfet MSW [cx 1] [ry 0] 1 0.35 SUPPLY ENB VDD VDD "power-down switch"
 for {set i 1} {$i <= $ota_tail_units} {incr i} {
-    mos pfet MT$i [cx [expr {1 + $i}]] [ry -1] 2 4 TAILC PBIASI SUPPLY VDD [expr {$i == 1 ? "tail units, B I_tail = 2 C_I V_R / tau" : ""}]
-    mos pfet MTC$i [cx [expr {1 + $i}]] [ry 0] 0.42 1 TAIL PCAS TAILC VDD [expr {$i == 1 ? "tail cascodes narrow: TAIL charge moves balance 0.11%/fF" : ""}]
+    mos pfet MT$i [cx [expr {1 + $i}]] [ry -1] 2 4 TAILC PBIASI SUPPLY VDD [expr {$i == 1 ? "tail units, 0.3 uA: TAIL charge over I_tail sets the lock" : ""}]
+}
+for {set i 1} {$i <= $ota_tail_cascodes} {incr i} {
+    mos pfet MTC$i [cx [expr {1 + $i}]] [ry 0] 0.42 1 TAIL PCAS TAILC VDD [expr {$i == 1 ? "one narrow tail cascode: TAIL charge moves balance 0.11%/fF" : ""}]
 }
 
 # PBIAS filter
@@ -83,12 +86,12 @@ mos nfet MCB6 [cx -1] [ry 5] 0.84 0.15 CB CBB VSS VSS ""
 # CA and CB overlap at a swap, and both gate pairs on at once would tie INP to the
 # falling ramp. CIA and CIB come from a NOR latch, so that each rises only once the
 # other is low.
-mos pfet MIA1 [cx -2] [ry 6] 3.78 0.35 CIA1 CAB VDD VDD "CIA = CA and not CIB, wide: CIA rise, the last edge"
-mos pfet MIA2 [cx -2] [ry 7] 3.78 0.35 CIA CIB CIA1 VDD "late input next to the output"
+mos pfet MIA1 [cx -2] [ry 6] 5 0.35 CIA1 CAB VDD VDD "CIA = CA and not CIB, wide: CIA rise, the last edge"
+mos pfet MIA2 [cx -2] [ry 7] 5 0.35 CIA CIB CIA1 VDD "late input next to the output"
 mos nfet MIA3 [cx -2] [ry 8] 0.84 0.15 CIA CAB VSS VSS "CIA fall, which releases CIB"
 mos nfet MIA4 [cx -2] [ry 9] 0.84 0.15 CIA CIB VSS VSS "pull-down stronger than the stack: low trip"
-mos pfet MIB1 [cx -1] [ry 6] 3.78 0.35 CIB1 CBB VDD VDD "CIB = CB and not CIA"
-mos pfet MIB2 [cx -1] [ry 7] 3.78 0.35 CIB CIA CIB1 VDD ""
+mos pfet MIB1 [cx -1] [ry 6] 5 0.35 CIB1 CBB VDD VDD "CIB = CB and not CIA"
+mos pfet MIB2 [cx -1] [ry 7] 5 0.35 CIB CIA CIB1 VDD ""
 mos nfet MIB3 [cx -1] [ry 8] 0.84 0.15 CIB CBB VSS VSS ""
 mos nfet MIB4 [cx -1] [ry 9] 0.84 0.15 CIB CIA VSS VSS ""
 
@@ -100,10 +103,19 @@ mos nfet MKB2 [cx 5] [ry 8] 0.42 0.15 G1 CIB INNI VSS ""
 
 # Input pair
 # Two units a side, drawn in common centroid
-mos pfet M1_1 [cx 2] [ry 1] $ota_pair_w $ota_pair_l X1 G1 TAIL TAIL "chopped pair, small for VR kick"
-mos pfet M1_2 [cx 3] [ry 1] $ota_pair_w $ota_pair_l X1 G1 TAIL TAIL ""
-mos pfet M2_1 [cx 4] [ry 1] $ota_pair_w $ota_pair_l X2 G2 TAIL TAIL ""
-mos pfet M2_2 [cx 5] [ry 1] $ota_pair_w $ota_pair_l X2 G2 TAIL TAIL ""
+mos pfet M1_1 [cx 2] [ry 1] $ota_pair_w $ota_pair_l X1 G1 TAIL WELL "chopped pair, small for VR kick"
+mos pfet M1_2 [cx 3] [ry 1] $ota_pair_w $ota_pair_l X1 G1 TAIL WELL ""
+mos pfet M2_1 [cx 4] [ry 1] $ota_pair_w $ota_pair_l X2 G2 TAIL WELL ""
+mos pfet M2_2 [cx 5] [ry 1] $ota_pair_w $ota_pair_l X2 G2 TAIL WELL ""
+
+# Well follower
+# TAIL follows the lower gate, and every fF between it and a fixed node leaves its
+# charge on the ramp side at each reset. The pair's well and the guard tracks beside
+# TAIL are driven instead by a replica pair on the same gates, so WELL moves with
+# TAIL and its charge goes to VSS.
+mos pfet MR1 [cx 6] [ry 1] $ota_pair_w $ota_pair_l VSS G1 WELL WELL "replica, one unit a side"
+mos pfet MR2 [cx 7] [ry 1] $ota_pair_w $ota_pair_l VSS G2 WELL WELL ""
+mos pfet MRS [cx 5] [ry -1] 1 4 WELL PBIASI SUPPLY VDD "a sixth of the tail, WELL 14 mV under TAIL"
 
 # Output chopper at the pair drains
 mos nfet MKA3 [cx 2] [ry 9] 0.42 0.15 F1 CA X1 VSS "drain swap onto the fold nodes"
@@ -181,6 +193,6 @@ mos pfet MPU [cx [expr {$column + 2}]] [ry 1] 0.42 0.35 PD EN VDD VDD "mirror ga
 mos nfet MPD [cx [expr {$column + 3}]] [ry 1] 0.42 0.15 OUT ENB VSS VSS "output low"
 
 # Integrating capacitor
-mim CI [cx [expr {$column + 4}]] [ry 3] $ota_ci_side $ota_ci_side OUT VSS "C_I 0.7 pF, tau 1.4 us for the wake budget"
+mim CI [cx [expr {$column + 4}]] [ry 3] $ota_ci_side $ota_ci_side OUT VSS "C_I 0.7 pF, tau 0.9 us at 0.3 uA for the wake budget"
 
 sheet_end odeum_ota

@@ -89,7 +89,7 @@ Stretch rows, drift and jitter, stand as unmet in `signoff/pending`. The first c
 
 The trim cell has a VDD port for the inverters of its tap-select tree. The loop amplifier takes PH and PHB for its chopper, and BIAS_OK in place of a separate preset: while BIAS_OK is low it is a follower and presets V_TH to V_R. Currents are from the block-currents run (ramp cell and comparators extracted) and the wake bench at tt.
 
-![Loop amplifier layout, 7572 um2](doc/img/odeum_ota.png)
+![Loop amplifier layout, 7658 um2](doc/img/odeum_ota.png)
 ![Comparator layout, 28.8 x 24.0 um](doc/img/odeum_comp.png)
 ![Ramp cell layout](doc/img/odeum_ramp.png)
 
