@@ -160,7 +160,7 @@ The pair's n-well is no longer on TAIL. It sits on WELL, the common source of a 
 - One tail cascode of W 0.42 replaces the two, which takes a drain off TAIL. Its neighbour's place is kept empty so that the rows below stay where they were.
 - The PMOS of the CIA and CIB latch are W 5 in place of 3.78, as tall as the row's tallest device, so the row keeps its height.
 
-TAIL now carries 3.61 fF of extracted wiring, 1.47 fF of it to WELL. The 2.14 fF to fixed nodes (0.51 to X1, 0.45 to VSS, 0.33 to X2, 0.26 to TAILC, 0.26 to UB1 and UB2, 0.15 to VDD) compare with 7.3 fF before. On attempt 4, moving TAIL's coupling to X1 and X2 onto WELL reads +1.042% at ss, code 0, against +1.106% (run a4ss0_tailx). Putting TAIL below X1 and X2 in the pair's channel (attempt 5 below) did not reduce it, so most of it lies between the strips of the pair's own units.
+TAIL now carries 3.61 fF of extracted wiring, 1.47 fF of it to WELL. The 2.14 fF to fixed nodes (0.51 to X1, 0.45 to VSS, 0.33 to X2, 0.26 to TAILC, 0.26 to UB1 and UB2, 0.15 to VDD) compare with 7.3 fF before. On attempt 4, moving TAIL's coupling to X1 and X2 onto WELL reads +1.042% at ss, code 0, against +1.106% (run a4ss0_tailx). Putting TAIL below X1 and X2 in the pair's channel (a variant of attempt 4, extracted only) did not reduce it, so most of it lies between the strips of the pair's own units.
 
 ### Attempts
 
@@ -173,6 +173,7 @@ Each figure is from `signoff sim signoff/odeum_wake.toml osc --corner C --at cod
 | 2 | as 1, one tail cascode, MRS moved beside it | not run / +0.999 / not run | +1.461 / +1.190 / not run | not run |
 | 3 | as 1, one tail cascode with its place kept, CIA and CIB latch PMOS at W 5 | +0.983 / +0.819 / +0.808 | +1.167 / +0.993 / +0.943 | +0.910 / +0.699 / +0.673 |
 | 4 | as 3, pair's well under TAIL's tracks and trunk | +0.918 / +0.762 / +0.763 | +1.106 / +0.940 / +0.902 | +0.840 / +0.635 / +0.622 |
+| 5 | as 4, phase trunks placed by edge direction (CA, CIA, CBB, then CB, CIB, CAB) | not run / +0.840 / not run | +1.201 / +0.992 / not run | not run |
 
 | Attempt | f at code 32, tt / ss / ff (MHz) | Supply current at tt, code 32 |
 |---|---|---|
@@ -181,12 +182,14 @@ Each figure is from `signoff sim signoff/odeum_wake.toml osc --corner C --at cod
 | 2 | 0.95153 / 0.76925 / not run | 5.471 uA |
 | 3 | 0.9526 / 0.77034 / 1.2144 | 5.507 uA |
 | 4 | 0.95278 / 0.7705 / 1.2147 | 5.507 uA |
+| 5 | 0.95189 / 0.77001 / not run | 5.467 uA |
 
 - Attempt 1 halves TAIL's wiring to fixed nodes (7.3 to 3.4 fF) and takes 0.44 to 0.56% off the lock.
 - Attempt 2 failed. Moving MRS shifted the lower rows by the width of a device, and the phase lines found other paths: CAB to CIB went from 0.16 to 5.6 fF, CBB to CIA from 2.4 to 6.3 fF, and CIA and CIB gained 2.7 and 4.5 fF. The input chopper's last edge came later and the lock rose by 0.14 to 0.23% over attempt 1, although TAIL carried less.
 - Attempt 3 keeps the rows in place and gains 0.04 to 0.07% over attempt 1.
 - Attempt 4 is the layout now drawn. It holds every lock figure within 1% but ss at code 0 (+1.106%), the code that trims ss.
-- Attempt 5 (attempt 4 with TAIL below X1, X2 and WELL in the pair's channel) was only extracted. TAIL then lay beside the replica's VSS track, and its wiring to fixed nodes rose from 2.14 to 2.35 fF, so it was not run in the loop.
+- Attempt 5 failed. With the phase trunks grouped by edge direction, the couplings of CIA and CIB to lines that switch the other way fell from about 9.5 to 2.5 fF, but those to CA and CBB, which switch the same way, rose to 4.1 and 4.0 fF on CIA and that to CB to 6.0 fF on CIB. The lock rose by 0.05 to 0.10% over attempt 4, so the order of the latch's edges matters more than the Miller charge between opposite lines. The layout went back to attempt 4.
+- A variant of attempt 4 with TAIL below X1, X2 and WELL in the pair's channel was only extracted. TAIL then lay beside the replica's VSS track, and its wiring to fixed nodes rose from 2.14 to 2.35 fF, so it was not run in the loop.
 
 On attempt 4 the whole macro draws 5.635 uA at tt in the wake bench against 6 uA (run final_wake_tt, READY at 15.95 us), where the layout before drew 5.362 uA (run head_wake_tt), and 6.88 nA in power-down at ff against 50 nA (run final_pd_ff). ota_stability reads 76.2, 74.4 and 75.8 degrees at tt, ss and ff on the extracted cell (`signoff run signoff/odeum_ota.toml -j 1`, run final_ota_signoff), against 79.2, 77.1 and 78.9 before, and the C_I fault still drops it to 48.1 degrees at ff. DRC and LVS pass.
 
@@ -204,6 +207,6 @@ The lock rows still miss at ss, code 0, by 0.11% (+1.106%). The schematic reads 
 | coupling of CIA and CIB to phase lines whose edges go the other way removed | +1.033% | a4ss0_noxcia |
 | PMOS of the CIA and CIB latch twice as wide again (W 10) | +1.084% | a4ss0_wide |
 
-- CIA and CIB are the larger lever. Their metal4 trunks lie between CB and CBB, whose edges go the other way at each swap, and each line reaches about 24 fF. The next steps are a shorter path for CIA and CIB (a latch near the input chopper, which needs a well of its own there) and the pair's strips drawn so that TAIL's strips do not run beside X1 and X2. More tail current would cost 0.2 uA for each 0.1 uA and removes only the part that scales with it.
+- CIA and CIB are the larger lever. Their metal4 trunks lie between CB and CBB, whose edges go the other way at each swap, and each line reaches about 24 fF. Regrouping the trunks alone made the lock worse (attempt 5), because the latch's edges then moved with their new neighbours. The next steps are a shorter path for CIA and CIB (a latch near the input chopper, which needs a well of its own there) and the pair's strips drawn so that TAIL's strips do not run beside X1 and X2. More tail current would cost 0.2 uA for each 0.1 uA and removes only the part that scales with it.
 
 The drawn cell is signed off on its own row in signoff/odeum_ota.toml.
