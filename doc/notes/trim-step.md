@@ -16,6 +16,7 @@ The string's taps are geometric, so a code moves f by the same fraction everywhe
 | 5 | 1.0089, 364.2 kOhm | 30 / 2 / 61 | a5, as a4; the trim row of the CI of 969226f reads the same |
 | 6 | 1.0089, 354.1 kOhm | 29 / 2 / 60 | a6, every drawn cell extracted (amplifier as drawn in cf2b35a) |
 | 7 | 1.0090, 354.1 kOhm | 29 / 3 / 60 | a7, as a6 |
+| 7 | 1.0090, 354.1 kOhm | 30 / 3 / 60 | a8, as a7 with the amplifier's well follower |
 
 Each run is `signoff sim` of the trim bench at tt, ss and ff with `--at temp=27 --at vdd=1.8`; a1 to a3 ran on copies of the string netlist with the ratio and tap shown, a4 and a5 on the project's.
 
@@ -44,4 +45,14 @@ Attempt 7 drew the string at 0.90% a code (ratio 1.0090) on the same tap. The ra
 
 The exact codes are centred on 31.4, with 2.66 codes (2.4% of f) below ss and 2.89 codes (2.6%) above ff, so three sigma of the measured spread fits at both ends. The best codes are 29, 3 and 60 (1.0039, 0.9970 and 1.0010 MHz).
 
-Both runs are `signoff sim signoff/odeum_wake.toml trim --corner C --at temp=27 --at vdd=1.8 --samples 0` on the project's netlists, with the amplifier as drawn before the work on its tail (note "Loop amplifier layout"). The trim row of CI judges the amplifier now in the design.
+Both runs are `signoff sim signoff/odeum_wake.toml trim --corner C --at temp=27 --at vdd=1.8 --samples 0` on the project's netlists, with the amplifier as drawn before its well follower (note "Loop amplifier layout").
+
+The well follower and the third tail unit raised f by about 0.2%. The same string on the amplifier now drawn (run a8) reads:
+
+| Corner | Codes and f (MHz) | Exact code for 1.000 MHz |
+|---|---|---|
+| tt | 29: 1.00629, 30: 0.99733 | 29.70 |
+| ss | 5: 0.98281, 4: 0.99159, 3: 1.00062 | 3.07 |
+| ff | 59: 1.01086, 60: 1.00183, 61: 0.99287 | 60.20 |
+
+The centre sits at 31.6, with 3.07 codes (2.7% of f) below ss and 2.80 codes (2.5%) above ff. The best codes are 30, 3 and 60 (0.9973, 1.0006 and 1.0018 MHz). `make trim-samples` runs the search on 10 mismatch samples at ss and at ff on these netlists (doc/runs).
