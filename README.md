@@ -82,12 +82,12 @@ Stretch rows, drift and jitter, stand as unmet in `signoff/pending`. The first c
 | odeum_bias | VDD VSS EN PBIAS PCAS NBIAS NCAS BIAS_OK | 0.81 uA |
 | odeum_trim | TOP VSS T0..T5 VR VDD | none static |
 | odeum_ramp | VDD VSS EN PBIAS PCAS PH PHB IR VA VB VACT | 2.31 uA with the string, drawn (6696 um2) |
-| odeum_ota | INP INN OUT VDD VSS EN BIAS_OK PBIAS PCAS NBIAS NCAS PH PHB | 0.91 uA, drawn (7572 um2) |
+| odeum_ota | INP INN OUT VDD VSS EN BIAS_OK PBIAS PCAS NBIAS NCAS PH PHB | 1.49 uA, drawn (7658 um2) |
 | odeum_comp (two) | INP INN OUT VDD VSS EN PBIAS | 0.36 uA each, drawn (691 um2) |
 | odeum_latch | S R EN BIAS_OK PH PHB CLK VDD VSS | 0.20 uA |
 | odeum_seq | CLK_RAW EN BIAS_OK READY CLK_OUT EN_CORE VDDD VSS | 0.12 uA |
 
-The trim cell has a VDD port for the inverters of its tap-select tree. The loop amplifier takes PH and PHB for its chopper, and BIAS_OK in place of a separate preset: while BIAS_OK is low it is a follower and presets V_TH to V_R. Currents are from the block-currents run (ramp cell and comparators extracted) and the wake bench at tt.
+The trim cell has a VDD port for the inverters of its tap-select tree. The loop amplifier takes PH and PHB for its chopper, and BIAS_OK in place of a separate preset: while BIAS_OK is low it is a follower and presets V_TH to V_R. Currents are from the block-currents run (amplifier, ramp cell and comparators extracted, 5.54 uA for the core) and the wake bench at tt. The amplifier's 1.49 uA includes the charge of its chopper phase lines.
 
 ![Loop amplifier layout, 7658 um2](doc/img/odeum_ota.png)
 ![Comparator layout, 28.8 x 24.0 um](doc/img/odeum_comp.png)
