@@ -97,6 +97,8 @@ Xxs pbias_d xg xn sd sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.5
 Vxg xgs pbias_d pwl(0 -0.3 30u -0.3 135u 0.2)
 Rxg xgs xg 10k
 
+.options klu
+
 .control
 set num_threads=1
 save v(sa) v(sb) v(ok_a) v(ok_b) v(ok_c) v(ok_d) v(xd.det) i(vud) v(pbias_a) v(pcas_a) v(nbias_a) v(ncas_a) v(pc_s) v(nc_s) v(sk_s) i(vcell) i(vua) i(vub) i(vuc) i(vpc) i(vnc)

@@ -10,11 +10,33 @@ odeum_core in lock at middle code
 .param en_start={vdd} t_en=100n
 
 .include benches/include/near_lock.spice
+* KLU takes a third or more off the CPU time of these transients against Sparse 1.3,
+* ngspice's default. It breaks .noise, so the jitter deck keeps Sparse.
+.options klu
 
 .control
 set num_threads=1
 save v(clk_raw) v(xcore.vact) v(xcore.vr) v(xcore.vth) v(xcore.va) v(xcore.vb) i(vsupply)
+* Stop once the fifth rising edge after 11 us is in, looking every 0.25 us from 14 us,
+* so that the faster corners and codes end early. osc_stop stays the bound.
+stop when time > 14u
 tran 2n $&osc_stop 0 5n
+let edges = 0
+while edges < 5
+  let last = length(time) - 1
+  let rising = (v(clk_raw)[1,last] gt 0.9) * (v(clk_raw)[0,last-1] le 0.9) * (time[0,last-1] gt 11u)
+  let edges = mean(rising) * length(rising)
+  if time[last] >= $&osc_stop - 1n
+    break
+  end
+  if edges < 5
+    let next = time[last] + 0.25u
+    delete all
+    stop when time > $&next
+    resume
+  end
+end
+delete all
 
 * Four whole periods once the loop has settled
 meas tran t_start when v(clk_raw)=0.9 rise=1 td=11u

@@ -25,6 +25,8 @@ xmacro vdda vddd 0 en t0 t1 t2 t3 t4 t5 clk_out ready odeum_wake
 cclk clk_out 0 20f
 cready ready 0 10f
 
+.options klu
+
 .control
 set num_threads=1
 save v(en) v(ready) v(clk_out) v(xmacro.en_core) i(vsupply_a)

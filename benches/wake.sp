@@ -35,10 +35,31 @@ xmacro vdda vddd 0 en t0 t1 t2 t3 t4 t5 clk_out ready odeum_wake
 cclk clk_out 0 20f
 cready ready 0 10f
 
+.options klu
+
 .control
 set num_threads=1
 save v(en) v(ready) v(clk_out) v(xmacro.clk_raw) v(xmacro.bias_ok) v(xmacro.en_core) i(vsupply_a) i(vsupply_d)
+* Stop once the eleventh rising edge of CLK_OUT after 25 us is in, looking every
+* 0.25 us from 31 us. t_stop stays the bound.
+stop when time > 31u
 tran 2n $&t_stop 0 2n
+let edges = 0
+while edges < 11
+  let last = length(time) - 1
+  let rising = (v(clk_out)[1,last] gt 0.9) * (v(clk_out)[0,last-1] le 0.9) * (time[0,last-1] gt 25u)
+  let edges = mean(rising) * length(rising)
+  if time[last] >= $&t_stop - 1n
+    break
+  end
+  if edges < 11
+    let next = time[last] + 0.25u
+    delete all
+    stop when time > $&next
+    resume
+  end
+end
+delete all
 
 meas tran t_en when v(en)=0.9 rise=1
 meas tran t_ready when v(ready)=0.9 rise=1

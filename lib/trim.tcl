@@ -2,7 +2,7 @@ package provide odeum::trim 1.0
 
 namespace eval ::odeum::trim {
   namespace export best_code search
-  variable step_ratio 1.0095           ;# frequency ratio between adjacent codes, measured at tt
+  variable step_ratio 1.0088           ;# frequency ratio between adjacent codes, measured at ss and ff
 }
 
 # Code whose frequency lies nearest the target. Ties go to the lower code.

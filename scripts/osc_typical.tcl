@@ -4,8 +4,9 @@ lappend auto_path [file join $root lib]
 package require odeum::figures
 
 # OSCILLATOR AT TYPICAL
-set log [exec signoff sim signoff/odeum_wake.toml osc --corner tt --samples 0 2>@1]
-set run [file join $root build signoff odeum_wake.sim.osc spec osc tt]
+# The code is given so that only code 32 runs, and not the lock_codes row at 0 and 63 too.
+set log [exec signoff sim signoff/odeum_wake.toml osc --corner tt --at code=32 --samples 0 2>@1]
+set run [file join $root build signoff odeum_wake.sim.osc spec osc tt_code_32.0]
 set handle [open [file join $run run.log]]
 set text [read $handle]
 close $handle

@@ -102,7 +102,7 @@ Two commands do all the set-up on a fresh machine of this kind (they install the
 
 `make signoff` runs the project's sign-off, `signoff run signoff/odeum_wake.toml`, which the project needs as a tool. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means that what failed is on the pending list, `signoff/pending`, with its reason. CI (`.ci/run`) builds everything from source (netlists, the sequencer and the layouts), runs the tests and `make osc`, runs the whole sign-off on each configuration in `signoff/` (odeum_wake, odeum_comp, odeum_ramp, odeum_ota), and prints the pending list, the CPU time of the ngspice runs by bench, its wall time and its CPU time.
 
-The osc, drift, trim and step benches start near lock: a bench switch holds V_TH at 1.82 V_R for the first 2 us. osc, drift and trim take their figures from 11 us and end once the window is in, and the step bench steps the code at 14 and 69 us (note "CI time", with the comparison that shows no figure moving by a tenth of its margin). The clean-clone `.ci/run` of revision 969226f took 1608 s of wall time on 8 cores and 11295 s of CPU time (188 core-minutes), over the 150 aimed at, so a 2-core machine needs about 95 minutes. The run of 505ce42, with the same netlists and benches and the same figures, took 1639 s and 196 core-minutes. Revision 4126aa3 took 1115 s and 137 core-minutes. Each loop transient is about 40% slower with the comparators extracted and the fold amplifier with its chopper gates (listed in `signoff/pending`). The analysis time of the ngspice runs of 969226f, bench by bench:
+The osc, drift, trim and step benches start near lock: a bench switch holds V_TH at 1.82 V_R for the first 2 us. osc, drift and trim take their figures from 11 us and end once the window is in, and the step bench steps the code at 14 and 69 us. The transient decks use KLU in place of ngspice's default Sparse 1.3 (the jitter deck excepted, since KLU breaks .noise), osc, drift, step and wake stop once the clock edges that their figures need are in, and the step bench takes a 5 ns step limit (note "CI time", with the comparisons: no figure moves by a tenth of its margin, except the lock at ff, code 63, which lies 0.0013% outside its limit and moves by 0.0004%). The clean-clone `.ci/run` of revision 969226f took 1608 s of wall time on 8 cores and 11295 s of CPU time (188 core-minutes), over the 150 aimed at, so a 2-core machine needs about 95 minutes. The run of 505ce42, with the same netlists and benches and the same figures, took 1639 s and 196 core-minutes. Revision 4126aa3 took 1115 s and 137 core-minutes. Each loop transient is about 40% slower with the comparators extracted and the fold amplifier with its chopper gates (listed in `signoff/pending`). With the drawn amplifier in the macro (253bb4b) no clean-clone CI has run yet. Bench-by-bench runs on a loaded machine put the whole run at about 335 core-minutes before the cuts above and about 199 with them, an estimate that is still over the 150 aimed at (note "CI time"). The analysis time of the ngspice runs of 969226f, bench by bench:
 
 | Bench | Runs | Analysis time |
 |---|---|---|
