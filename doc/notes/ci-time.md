@@ -199,7 +199,7 @@ The estimate adds up, bench by bench, the CPU time of each run above times the n
 | build, tests, the macro's extraction |  | 40 | 40 |
 | all | | 20106 | 11967 |
 
-The cuts take the estimate from about 335 to about 199 core-minutes. Both figures were made on a machine under a load of 8 to 12 on 8 cores, where each run costs more CPU time than on an idle one. CI also runs eight simulations at a time, so its figure should lie near these, but the 150 core-minutes are not shown to be met until a clean-clone run measures them. The largest items left are the 30 spread samples, drift, wake, step and the 30 bias_start samples.
+The cuts take the estimate from about 335 to about 199 core-minutes. Both figures were made on a machine under a load of 8 to 12 on 8 cores, where each run costs more CPU time than on an idle one. CI also runs eight simulations at a time, so its own figure may lie near these. The estimate is still over the 150 core-minutes aimed at, and only a clean-clone run will measure the real figure. The largest items left are the 30 spread samples, drift, wake, step and the 30 bias_start samples.
 
 ### Tried and left out
 
