@@ -58,8 +58,8 @@ let duty_pct = 100 * clk_avg / vdda_avg
 let peak_diff_pct = 200 * (va_peak - vb_peak) / (va_peak + vb_peak)
 print duty_pct peak_diff_pct
 
-* Last three periods for the datasheet plot
-linearize v(xcore.va) v(xcore.vb) v(xcore.vth) v(xcore.vr) v(clk_raw)
+* Last three periods for the datasheet plot. The run may stop before osc_stop, and
+* linearize would pad the vectors out to it, so the points are written as simulated.
 set wr_singlescale
 wrdata osc_wave.txt v(xcore.va) v(xcore.vb) v(xcore.vth) v(xcore.vr) v(clk_raw)
 

@@ -150,11 +150,10 @@ yet, the finding stands in ``signoff/pending``.
      - The lock holds at both ends of the trim range with the fold amplifier (attempt 11 of
        the note "Loop amplifier matching"), which has no tuned capacitor. The lock figure
        follows f from code to code within 0.15% of f (note "What the lock figure measures").
-       With the drawn amplifier in the loop the lock reads +1.2 to +1.8%, so the macro's
-       rows still simulate the amplifier's schematic (``signoff/pending``, note "Loop
-       amplifier layout").
-     - Own row lock_codes, osc at codes 0 and 63 at every corner (ramp cell and comparators
-       extracted, amplifier schematic); figures in the README.
+       On the fully extracted core the lock holds everywhere but ss, code 0 (+1.106%,
+       ``signoff/pending``); see finding 3 of the review of the drawn core.
+     - Own row lock_codes, osc at codes 0 and 63 at every corner, on the fully extracted
+       core; figures in the README.
    * - 2
      - The amplifier's swap moves charge in proportion to fF of drain capacitance; two
        4 fF MIMs cancel it for one V_R only.
@@ -173,12 +172,11 @@ yet, the finding stands in ``signoff/pending``.
      - serious
      - The string is drawn at 0.89% a code, the only steps that give both half a step within
        0.45% and ss and ff best codes between 2 and 61 lie between 0.87 and 0.90% (note "Trim
-       step and centre"). It is centred on the macro's configuration (ramp cell and
-       comparators extracted): best codes in the README. The drawn amplifier would move every
-       best code down by about three (``signoff/pending``).
-     - Row freq_trimmed (trim bench) on the core with the ramp cell extracted.
-       ``trim-samples`` (outside CI): every one of 10 mismatch samples reaches 0.995 to
-       1.005 MHz at ss (codes 3 to 6) and at ff (codes 57 to 59).
+       step and centre"). It is drawn at 0.90% and centred on the fully extracted core, with
+       best codes 30, 3 and 60.
+     - Row freq_trimmed (trim bench) on the fully extracted core. ``trim-samples`` (outside
+       CI) on 10 mismatch samples at ss and at ff; see finding 4 of the review of the drawn
+       core.
    * - 4
      - BIAS_OK is not sized for mismatch.
      - serious
@@ -220,10 +218,12 @@ yet, the finding stands in ``signoff/pending``.
        for 2 us by a bench switch, in place of an operating point and a restart, take their
        figures from 11 us and end once they are in; reltol is 3e-4, and the loop benches
        step at 5 ns. See the note "CI time", with the comparison of every figure.
-     - The CPU time that .ci/run prints, by bench and in all: 137 core-minutes and 1115 s of
-       wall time on 8 cores for the clean clone of revision 4126aa3. With the comparators
-       extracted and the fold amplifier, revision 969226f took 188 core-minutes and 1608 s,
-       over the budget again (``signoff/pending``).
+     - The CPU time that .ci/run prints: 137 core-minutes and 1115 s of wall time on 8
+       cores for the clean clone of revision 4126aa3, and 188 core-minutes for 969226f. On
+       the fully extracted core the transient decks use KLU and stop once their edges are
+       in, and the configurations run side by side; revision 4990792 took 279 core-minutes
+       and 3538 s on a machine shared with 9 to 12 other runs, and bench-by-bench runs
+       estimate about 199 core-minutes unshared, over the budget (``signoff/pending``).
    * - 10
      - VDDA and VDDD are separate pins with no level shifter.
      - minor
@@ -246,27 +246,134 @@ yet, the finding stands in ``signoff/pending``.
      - Listed in ``signoff/pending``.
      - ``ota-dc`` (outside CI).
 
+Findings of the review of the drawn core
+----------------------------------------
+
+The core was reviewed once more with all three drawn cells extracted in the loop, on
+mismatch samples and at the ends of the trim range, and the plan change that followed was
+read by a second reviewer who tried to break it. The macro's configuration now simulates
+the extracted amplifier, comparators and ramp cell, so every row below judges the fully
+extracted core unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The spread has no margin, and its largest term is not measured: 0.745% sigma/mean
+       over 30 samples, the lock figure 0.24 to 4.04% with f following it.
+     - blocking for the spread row
+     - Not fixed yet. The osc bench now prints the CLK_RAW duty and the difference of the
+       VA and VB peaks with every run, so the spread run shows the phase inequality of each
+       sample. The mismatch budget from block runs on the samples and the probe run with
+       the phases forced equal are not run yet.
+     - Row spread (1%) in CI. ``spread-samples`` (outside CI) records f, the lock figure,
+       the duty and the peak difference of each of the 30 samples.
+   * - 2
+     - The comparators' offsets make the clock's duty 45.8 to 56.1%.
+     - serious
+     - Not fixed yet. The comparators are not resized.
+     - The duty of every sample is recorded by ``spread-samples``. The own row on CLK_OUT
+       duty is not built yet.
+   * - 3
+     - The drawn amplifier moves the lock past its rows: +1.23 to +1.83% at every corner and
+       code, mostly from 7.3 fF of wiring and well on TAIL.
+     - blocking for the extracted core
+     - The amplifier's layout key is in the macro's configuration. The pair's n-well sits
+       on WELL, driven by a replica pair on the same gates, and reaches under TAIL's tracks,
+       so TAIL's wiring to fixed nodes fell from 7.3 to 2.14 fF. Three tail units give
+       0.3 uA under one cascode, and the input chopper's latch is stronger. Five attempts
+       are recorded in the note "Loop amplifier layout", with a wiring budget at ss. The
+       lock now reads +0.62 to +0.94% everywhere but ss, code 0 (+1.106%), which stands in
+       ``signoff/pending``.
+     - Rows lock_tt, lock and lock_codes (osc at codes 0, 32 and 63 at every corner).
+   * - 4
+     - The trim range has no room for mismatch at ss: at code 0 three of 10 samples stay
+       below 0.995 MHz.
+     - blocking for parts
+     - The string is drawn at 0.90% a code and re-centred on the fully extracted core, with
+       2.7% of f below ss and 2.5% above ff, against 2.24% for three sigma of the measured
+       spread (note "Trim step and centre"). The best codes are 30, 3 and 60.
+     - Row freq_trimmed (trim bench) at every corner. ``trim-samples`` (outside CI): the
+       search on 10 samples at ss and at ff.
+   * - 5
+     - The comparator's delay row has no margin under mismatch: 98.2 ns at ss against
+       100 ns.
+     - serious
+     - Not fixed yet. The comparator's current and delay at ss are not budgeted yet.
+     - ``comp-samples`` (outside CI): the comparator bench on 30 samples at ss. Its bias is a
+       bench source, so the samples carry the comparators' own mismatch only, and the
+       figure includes each comparator's input offset over the ramp's slope.
+   * - 6
+     - CI's per-bench table is not CPU time, and the layout scripts repeat their helpers.
+     - minor
+     - The per-bench table of ``.ci/run`` and of the README is labelled as ngspice's
+       elapsed analysis time, and the CPU time is the shell's own count of the whole run.
+       The three layout scripts source ``layout/drawing.tcl`` for their shared geometry,
+       device, row and wiring procedures, and their layouts came out the same.
+     - The CPU time that ``.ci/run`` prints. The rebuilt layouts were compared file by file
+       (equal but for Magic's timestamp); DRC, LVS and the rows of the three analog
+       configurations run in CI.
+   * - 7
+     - The residual of an imbalance e is (e/2) eps, not e eps.
+     - serious
+     - The plan no longer blames the comparators for the spread and measures the
+       amplifier's balance on samples first (finding 1).
+     - Not run yet.
+   * - 8
+     - Comparators sized for offset alone fail the delay row or the current row.
+     - serious
+     - No comparator was resized. Their current and delay at ss are to be budgeted first.
+     - Not run yet.
+   * - 9
+     - One shared comparator has no safe start.
+     - serious
+     - Not adopted. The two comparators stay.
+     - None needed while the two comparators stay.
+   * - 10
+     - A split tail cannot both split the charge and keep the headroom, and removing TAIL's
+       charge leaves the ss lock above 1%.
+     - blocking for the plan's fix
+     - No split tail. TAIL's charge is taken off by the well follower and the third tail
+       unit, and the schematic's own ss lock fell from +0.83 to +0.67% at code 32 and from
+       +0.95 to +0.76% at code 0 (note "Loop amplifier layout").
+     - Rows lock_tt, lock and lock_codes.
+
 Results of the runs outside CI
 ------------------------------
 
-Each run is recorded in ``doc/runs`` by its make target at tt unless noted, with the ramp
-cell and the comparators extracted and the other cells on their schematics. The wake and
-trim runs on mismatch samples ran on earlier netlists, as noted.
+Each run is recorded in ``doc/runs`` by its make target at tt unless noted. The header of
+each record names the cells that it simulated extracted. Runs made before the amplifier's
+layout key entered the macro's configuration simulated the ramp cell and the comparators
+extracted and the amplifier's schematic, on the string of 0.89% a code, as noted.
 
 - ``mirror-unbalance``: one PMOS output mirror unit of the amplifier drawn 2% wide moves f
   by -0.005%, where an unchopped mirror would move it by 1.0%.
-- ``ota-dc`` (ss): 52.1 dB of gain with the output at 0.2 V and 62.3 dB at the locked V_TH,
-  against the architecture's budget of 70 dB at 0.2 V. This budget is not met and stands in
-  ``signoff/pending``; the lock rows at ss hold.
+- ``ota-dc`` (ss, drawn amplifier extracted): 52.5 dB of gain with the output at 0.2 V and
+  62.0 dB at the locked V_TH, against the architecture's budget of 70 dB at 0.2 V. This
+  budget is not met and stands in ``signoff/pending``.
 - ``wake-supply-ramp``: with EN tied high through a 50 us ramp of both supplies, READY stays
   low until BIAS_OK and rises on the 13th CLK_RAW edge after it, 7.8 us after the supplies
   pass 1.62 V.
 - ``wake-en-fall``: EN falls a quarter period into a CLK_OUT high phase. The last pulse
   lasts 50.0% of the period, READY falls 0.1 ns after its falling edge, EN_CORE 0.8 ns after
   READY, and CLK_OUT stays at 0 V afterwards.
-- ``block-currents``: bias 0.81, ramp and string 2.31, loop amplifier 0.91 (schematic),
-  comparators 0.73 and latch 0.20 uA, 4.95 uA for the core.
-- ``crossings``: each block's shortest bench, the trim search at 27 C and 1.8 V, and osc at
+- ``block-currents`` (fully extracted core): bias 0.81, ramp and string 2.31, loop
+  amplifier 1.49, comparators 0.73 and latch 0.21 uA, 5.54 uA for the core. The amplifier
+  drew 0.91 uA on its schematic before the well follower and the third tail unit; the rest
+  of the difference is the charge of its drawn phase lines.
+- ``comp-samples`` (ss, comparator extracted): the comparator bench on 30 samples reads
+  35.9 to 245.2 ns, 24 of 30 above the 100 ns of comp_function. The bench's bias is a bench
+  source, and its delay runs from the nominal crossing, so each sample's input offset over
+  the ramp's slope (about 0.5 V/us) enters the figure, which the loop's common offset
+  cancellation would remove. The delay row's margin under mismatch is therefore not shown
+  by this run, and finding 5 of the review of the drawn core stays open.
+- ``crossings`` (amplifier schematic, string of 0.89% a code): each block's shortest bench, the trim search at 27 C and 1.8 V, and osc at
   code 32 and at the trimmed code, at the four crossings of the specification's ranges.
   The trimmed codes are 2, 61, 62 and 1 (ss at -40 C and 1.62 V, ff at 85 C and 1.62 V,
   ss transistors with low R and C, ff transistors with high R and C), every one within
@@ -275,12 +382,20 @@ trim runs on mismatch samples ran on earlier netlists, as noted.
   against 100 ns, and the ramp bench, which now ends each ramp at the highest peak, reads
   -0.30% at ff, 85 C, 1.62 V. The two crossings of transistors and R and C in opposite
   directions trim one code outside the 2 to 61 aimed at for the corners.
-- ``wake-codes``: enable to ready at codes 0 and 63 at every corner lies between 9.8 and
+- ``wake-codes`` (amplifier schematic, string of 0.89% a code): enable to ready at codes 0 and 63 at every corner lies between 9.8 and
   23.8 us (ss, code 63, against 25 us), and the first cycle after ready within +0.14% of
   the settled frequency.
 - ``wake-samples``: the wake bench on the 30 mismatch samples at tt, on the netlists with the
   holding latch and the fold amplifier as first entered (attempt 11, before its input
   chopper was made break-before-make), with the ramp cell extracted: every sample ready within 12.1 to 16.1 us and its first cycle within
   +0.47% (note "The latch rings at wake-up in some mismatch samples").
-- ``trim-samples``: see finding 3 of the review of the first circuit; these runs are on the
-  string of 0.96% a code and the first cut's amplifier, and are not run again yet.
+- ``trim-samples`` (fully extracted core, 27 C, 1.8 V): every one of 10 mismatch samples
+  reaches 0.995 to 1.005 MHz at ss (codes 2 to 5, 0.9955 to 1.0028 MHz) and at ff (codes
+  59 to 61, 0.9957 to 1.0036 MHz).
+- ``spread-samples`` (fully extracted core, tt, code 32): the 30 samples of the spread row
+  give f sigma/mean 0.838% (sample standard deviation), a lock figure of -0.26 to +2.58%,
+  a CLK_RAW duty of 43.6 to 53.3% and VA and VB peaks up to 24.6% apart. The nominal run
+  reads +0.77% and 50.1%.
+- ``wake-ss-code63`` (fully extracted core): enable to ready 24.60 us against 25 us, the
+  least margin of any wake run. The other wake-codes records are on the amplifier's
+  schematic.

@@ -1,4 +1,5 @@
 # Sums the analysis time that every ngspice run of a sign-off printed, bench by bench.
+# ngspice reports elapsed time there, so runs side by side read more than their CPU time.
 set root [file dirname [file dirname [file normalize [info script]]]]
 set totals [dict create]
 set runs [dict create]
@@ -18,7 +19,7 @@ foreach log [glob -nocomplain [file join $root build signoff * spec * * *.log]] 
   if {$found} { dict incr runs $config/$bench }
 }
 if {[dict size $totals] == 0} { error "no analysis times found under build/signoff" }
-puts [format "%-28s %6s %12s" bench runs "analysis (s)"]
+puts [format "%-28s %6s %12s" bench runs "elapsed (s)"]
 set sum 0.0
 foreach key [lsort [dict keys $totals]] {
   set seconds [dict get $totals $key]

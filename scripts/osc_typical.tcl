@@ -10,11 +10,11 @@ set run [file join $root build signoff odeum_wake.sim.osc spec osc tt_code_32.0]
 set handle [open [file join $run run.log]]
 set text [read $handle]
 close $handle
-foreach name {freq_mhz lock_pct idd_ua} {
+foreach name {freq_mhz lock_pct idd_ua duty_pct} {
   set value($name) [::odeum::figures::read_figure $text $name]
 }
-puts [format "odeum_core at tt, 1.8 V, 27 C, middle code 32 (schematic): %.4f MHz, lock %+.2f%%, %.2f uA" \
-  $value(freq_mhz) $value(lock_pct) $value(idd_ua)]
+puts [format "odeum_core at tt, 1.8 V, 27 C, middle code 32 (amplifier, comparators and ramp cell extracted): %.4f MHz, lock %+.2f%%, %.2f uA, CLK_RAW duty %.1f%%" \
+  $value(freq_mhz) $value(lock_pct) $value(idd_ua) $value(duty_pct)]
 
 # PLOT OF THE LAST PERIODS
 set data [file join $run osc_wave.txt]

@@ -19,50 +19,53 @@ The loop amplifier works large-signal on the sawtooth, so its offset and the imb
 
 ## Results
 
-The loop amplifier, the comparator and the ramp cell are drawn in Magic and signed off on their own extracted netlists. The macro's configuration, `signoff/odeum_wake.toml`, simulates the extracted ramp cell and comparators and the schematics of the other cells (xschem leaf cells with junction areas, the hand-written core with wire-load estimates between cells, and the synthesised sequencer on sky130_fd_sc_hd transistors). The drawn amplifier is not in it yet: in the loop it reads a lock of +1.2 to +1.8% against the rows' 1%, mostly from the charge of its tail node's wiring and well, and it lowers f by about 2.8% (note "Loop amplifier layout", listed in `signoff/pending`). Corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and cap high), ff (1.98 V, 85 C, res and cap low).
+The loop amplifier, the comparator and the ramp cell are drawn in Magic and signed off on their own extracted netlists. The macro's configuration, `signoff/odeum_wake.toml`, simulates all three extracted (the fully extracted core) and the schematics of the other cells (xschem leaf cells with junction areas, the hand-written core with wire-load estimates between cells, and the synthesised sequencer on sky130_fd_sc_hd transistors). The amplifier's tail charge, which moved the lock past its rows once the amplifier was drawn, is taken off by a replica-driven well under the pair and a third tail unit (note "Loop amplifier layout"). The lock still reads +1.106% at ss, code 0, against 1% (listed in `signoff/pending`). Corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and cap high), ff (1.98 V, 85 C, res and cap low).
 
-Every figure below comes from the `signoff run` of the clean-clone `.ci/run` of revision 969226f (schematic with the ramp cell and comparators extracted), except the drawn cells' own rows, which judge their extracted netlists in their own configurations.
+Every figure below comes from the `signoff run` of the clean-clone `.ci/run` of revision 4990792, on the fully extracted core (amplifier, comparators and ramp cell extracted, the other cells on their schematics). The drawn cells' own rows judge their extracted netlists in their own configurations.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Frequency at middle code 32 (function) | 0.70 to 1.45 MHz (tt 0.90 to 1.10) | 0.9783 MHz | 0.7884 MHz | 1.2514 MHz |
-| Lock at code 32, mean of VACT against V_R (lock) | +/-1% | +0.59% | +0.83% | +0.45% |
-| Lock at codes 0 and 63 (own row lock_codes) | +/-1% | +0.71%, +0.59% | +0.91%, +0.80% | +0.61%, +0.42% |
-| Frequency at the best trim code, 27 C, 1.8 V (freq_trimmed) | 0.995 to 1.005 MHz | 0.9958 MHz (code 30) | 1.0026 MHz (code 2) | 0.9975 MHz (code 61) |
-| Untrimmed spread, sigma/mean of 30 samples at tt (spread) | 1% | 0.97% | | |
-| Drift against 27 C and 1.8 V at code 32, -40 to 85 C, 1.62 to 1.98 V (drift) | +/-4% | -3.13 to +2.81% over all corners | | |
-| Running current, macro after ready (run_current) | 6 uA | 5.08 uA | | |
-| Core current at code 32 (osc) | | 4.95 uA | 3.48 uA | 7.13 uA |
-| Power-down current (pd_current) | 50 nA | | | 6.6 nA |
-| Enable to ready (wake_time) | 25 us | 15.08 us | 19.61 us | 11.74 us |
-| First cycle after ready against settled (wake_freq) | +/-1% | +0.046% | +0.041% | +0.057% |
-| Overshoot after a four-code step (step_overshoot) | 10% | 0.029% | 0.057% | 0.024% |
-| Ringing, cycles 30 to 40 after the step (step_ringing) | 2% | 0.05% | 0.12% | 0.02% |
-| Amplifier phase margin (ota_stability, schematic in the macro) | 60 deg | 80.2 deg | 77.9 deg | 79.9 deg |
-| Amplifier phase margin (ota_stability, odeum_ota extracted) | 60 deg | 79.2 deg | 77.1 deg | 78.9 deg |
-| Bias start-up (bias_startup) | 5 us | 2.59 us | 4.02 us | 1.56 us |
+| Frequency at middle code 32 (function) | 0.70 to 1.45 MHz (tt 0.90 to 1.10) | 0.9796 MHz | 0.7921 MHz | 1.2490 MHz |
+| Lock at code 32, mean of VACT against V_R (lock) | +/-1% | +0.77% | +0.95% | +0.64% |
+| Lock at codes 0 and 63 (own row lock_codes) | +/-1% | +0.96%, +0.76% | +1.16% (missed), +0.91% | +0.88%, +0.62% |
+| Frequency at the best trim code, 27 C, 1.8 V (freq_trimmed) | 0.995 to 1.005 MHz | 0.9973 MHz (code 30) | 1.0006 MHz (code 3) | 1.0018 MHz (code 60) |
+| Untrimmed spread, sigma/mean of 30 samples at tt (spread) | 1% | 0.84% | | |
+| Drift against 27 C and 1.8 V at code 32, -40 to 85 C, 1.62 to 1.98 V (drift) | +/-4% | -3.03 to +2.63% | -3.00 to +2.57% | -3.08 to +2.69% |
+| Running current, macro after ready (run_current) | 6 uA | 5.67 uA | | |
+| Core current at code 32 (osc) | | 5.54 uA | 3.92 uA | 7.94 uA |
+| CLK_RAW duty at code 32 (osc) | | 50.1% | 50.2% | 50.1% |
+| Power-down current (pd_current) | 50 nA | | | 6.7 nA |
+| Enable to ready (wake_time) | 25 us | 15.66 us | 20.17 us | 12.18 us |
+| First cycle after ready against settled (wake_freq) | +/-1% | +0.001% | +0.007% | +0.007% |
+| Overshoot after a four-code step (step_overshoot) | 10% | 0.043% | 0.104% | 0.059% |
+| Ringing, cycles 30 to 40 after the step (step_ringing) | 2% | 0.072% | 0.12% | 0.066% |
+| Amplifier phase margin (ota_stability, odeum_ota extracted) | 60 deg | 76.2 deg | 74.4 deg | 75.8 deg |
+| Bias start-up (bias_startup) | 5 us | 2.59 us | 4.03 us | 1.57 us |
 | BIAS_OK on 30 mismatch samples at tt, latest (own row bias_ok_samples) | 5 us | 3.64 us | | |
 | Sequencer bench failures (seq_bench) | 0 | 0 | | |
-| Period jitter estimate (jitter, stretch) | 0.1% | 0.158% | 0.172% | 0.144% |
+| Period jitter estimate (jitter, stretch) | 0.1% | 0.158% | 0.175% | 0.146% |
 | Comparator delay (comp_function, odeum_comp extracted) | 100 ns | 69.3 ns | 98.2 ns | 50.7 ns |
 | Ramp linearity, worse of VA and VB (ramp_function, odeum_ramp extracted) | +/-1% | -0.11% | -0.20% | -0.05% |
 
-In that run `signoff run` ends SIGNOFF PASS on odeum_comp, odeum_ramp and odeum_ota, and SIGNOFF OPEN on odeum_wake, whose open items are all in `signoff/pending`.
+In that run `signoff run` ends SIGNOFF PASS on odeum_comp, odeum_ramp and odeum_ota, and SIGNOFF OPEN on odeum_wake, whose open items are all in `signoff/pending`. The lock at ss, code 0 is the one row of the specification's corners that the fully extracted core misses (+1.155% against 1%). ss trims at code 3, and the lock at every other corner and code lies within +0.62 to +0.96%. Five attempts on the drawn amplifier took this point from +1.79% (note "Loop amplifier layout"), and the rest does not scale with the tail current.
 
-The untrimmed spread sits 0.03% inside its limit: the extracted comparators and the fold amplifier raised it from 0.65%, and no run has split the two yet. The core draws 7.1 uA at ff; the current row holds at typical only.
+The untrimmed spread reads 0.84% against 1% (0.65% while the comparators and the amplifier were simulated on their schematics). Over the same 30 samples the lock figure spreads from -0.26 to +2.58% the CLK_RAW duty from 43.6 to 53.3% and the VA and VB peaks differ by up to 24.6% (`make spread-samples`), so the amplifier's balance under mismatch and the comparators' offsets are the next terms to budget. The core draws 7.9 uA at ff; the current row holds at typical only.
 
 lock_pct is the mean of VACT against the mean of V_R, the amplifier's balance at its own pins. It follows f from code to code within 0.15% of f, but f sits 1.1 to 1.5% further below k / (4 R_T C) than it says, mostly because STEER dumps the old peak onto each new ramp (note "What the lock figure measures").
 
-Runs outside CI are recorded in `doc/runs` by their make targets, with the ramp cell and comparators extracted unless noted.
+Runs outside CI are recorded in `doc/runs` by their make targets. The header of each record names the cells it simulated extracted. The crossings and wake records below date from before the amplifier's layout key entered the macro's configuration, and ran with the ramp cell and comparators extracted and the string of 0.89% a code.
 
+- `make trim-samples`: every one of 10 mismatch samples reaches 0.995 to 1.005 MHz at ss (codes 2 to 5) and at ff (codes 59 to 61), fully extracted core.
+- `make spread-samples`: f, the lock figure, the CLK_RAW duty and the difference of the VA and VB peaks of each of the spread row's 30 samples at tt, fully extracted core. The 30 samples give f sigma/mean 0.838% (sample standard deviation), a lock figure of -0.26 to +2.58% and a CLK_RAW duty of 43.6 to 53.3%, where the nominal run reads +0.77% and 50.1%.
+- `make comp-samples`: the comparator bench on 30 samples at ss reads 35.9 to 245.2 ns. Its bias is a bench source and its delay runs from the nominal crossing, so each sample's input offset over the ramp's slope enters the figure; the delay row's margin under mismatch is not shown by it.
+- `make wake-ss-code63` (fully extracted core): enable to ready takes 24.60 us against 25 us, the least margin of any wake run.
 - `make crossings`: at the four crossings of the specification's ranges the trim search at 27 C and 1.8 V finds codes 2, 61, 62 and 1, each within 0.995 to 1.005 MHz, and the lock at the trimmed code lies within +0.37 to +0.90%. Every block bench meets its row.
 - `make wake-codes`: at codes 0 and 63 at every corner, enable to ready takes 9.8 to 23.8 us and the first cycle after ready lies within +0.14%.
 - `make wake-samples`: all 30 mismatch samples at tt are ready within 12.1 to 16.1 us, with the first cycle within +0.47% (the holding latch and the fold amplifier before its break-before-make chopper, ramp cell extracted).
-- `make trim-samples`: every one of 10 mismatch samples reaches 0.995 to 1.005 MHz at ss and at ff (on the string of 0.96% a code and the first amplifier; not run again yet).
 
 Stretch rows, drift and jitter, stand as unmet in `signoff/pending`. The first circuit's design-review runs are also in `doc/runs`.
 
-![Ramps, V_TH, V_R and CLK_RAW at tt, middle code, from make osc in the CI of 969226f (ramp cell and comparators extracted)](doc/img/osc_typical.png)
+![Ramps, V_TH, V_R and CLK_RAW at tt, middle code, from make osc (fully extracted core)](doc/img/osc_typical.png)
 
 ## Pins
 
@@ -100,24 +103,26 @@ Two commands do all the set-up on a fresh machine of this kind (they install the
     make osc     # the oscillator at typical: frequency, lock and current, and build/osc_typical.png
     make test    # builds every netlist and the sequencer, then runs the tests
 
-`make signoff` runs the project's sign-off, `signoff run signoff/odeum_wake.toml`, which the project needs as a tool. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means that what failed is on the pending list, `signoff/pending`, with its reason. CI (`.ci/run`) builds everything from source (netlists, the sequencer and the layouts), runs the tests and `make osc`, runs the whole sign-off on each configuration in `signoff/` (odeum_wake, odeum_comp, odeum_ramp, odeum_ota), and prints the pending list, the CPU time of the ngspice runs by bench, its wall time and its CPU time.
+`make signoff` runs the project's sign-off, `signoff run signoff/odeum_wake.toml`, which the project needs as a tool. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means that what failed is on the pending list, `signoff/pending`, with its reason. CI (`.ci/run`) builds everything from source (netlists, the sequencer and the layouts), runs the tests and `make osc`, runs the whole sign-off on each configuration in `signoff/` (odeum_wake, odeum_comp, odeum_ramp, odeum_ota), and prints the pending list, the elapsed analysis time of the ngspice runs by bench, its wall time and its CPU time.
 
-The osc, drift, trim and step benches start near lock: a bench switch holds V_TH at 1.82 V_R for the first 2 us. osc, drift and trim take their figures from 11 us and end once the window is in, and the step bench steps the code at 14 and 69 us. The transient decks use KLU in place of ngspice's default Sparse 1.3 (the jitter deck excepted, since KLU breaks .noise), osc, drift, step and wake stop once the clock edges that their figures need are in, and the step bench takes a 5 ns step limit (note "CI time", with the comparisons: no figure moves by a tenth of its margin, except the lock at ff, code 63, which lies 0.0013% outside its limit and moves by 0.0004%). The clean-clone `.ci/run` of revision 969226f took 1608 s of wall time on 8 cores and 11295 s of CPU time (188 core-minutes), over the 150 aimed at, so a 2-core machine needs about 95 minutes. The run of 505ce42, with the same netlists and benches and the same figures, took 1639 s and 196 core-minutes. Revision 4126aa3 took 1115 s and 137 core-minutes. Each loop transient is about 40% slower with the comparators extracted and the fold amplifier with its chopper gates (listed in `signoff/pending`). With the drawn amplifier in the macro (253bb4b) no clean-clone CI has run yet. Bench-by-bench runs on a loaded machine put the whole run at about 335 core-minutes before the cuts above and about 199 with them, an estimate that is still over the 150 aimed at (note "CI time"). The analysis time of the ngspice runs of 969226f, bench by bench:
+The osc, drift, trim and step benches start near lock: a bench switch holds V_TH at 1.82 V_R for the first 2 us. osc, drift and trim take their figures from 11 us, and the step bench steps the code at 14 and 69 us. The transient decks use KLU in place of ngspice's default Sparse 1.3 (the jitter deck excepted, since KLU breaks .noise), osc, drift, step and wake stop once the clock edges that their figures need are in, the step bench takes a 5 ns step limit, and the four configurations run side by side (note "CI time", with the comparisons: no figure moved by a tenth of its margin, except the lock at ff, code 63 of the amplifier before its well follower, which lay 0.0013% outside its limit and moved by 0.0004%).
 
-| Bench | Runs | Analysis time |
+The clean-clone `.ci/run` of revision 4990792 took 3538 s of wall time and 16743 s of CPU time (279 core-minutes), against 30 minutes and 150 core-minutes. It ran beside 9 to 12 other ngspice processes on the 8 cores (the trim and spread runs on samples), which slows every run and, on this machine, raises the CPU time counted for the same work (note "CI time"). Bench-by-bench runs estimate about 199 core-minutes for an unshared machine, still over the budget, which is listed in `signoff/pending`. The earlier clean-clone runs took 1608 s and 188 core-minutes (969226f, amplifier schematic) and 1115 s and 137 core-minutes (4126aa3, comparators and amplifier schematic). ngspice's own analysis time of the runs of 4990792, bench by bench, is elapsed time, not CPU time, so it sums to more than the CPU time when runs share the machine:
+
+| Bench | Runs | Elapsed analysis time |
 |---|---|---|
-| osc (corners, codes 0 and 63, 30 spread samples) | 39 | 3200 s |
-| step | 3 | 2041 s |
-| drift (two transients a run) | 12 | 1888 s |
-| wake | 3 | 1556 s |
-| bias_start (corners and 30 samples) | 33 | 872 s |
-| trim | 10 | 849 s |
-| osc of the main job (`make osc`, tt and codes 0 and 63) | 3 | 238 s |
-| pd | 1 | 215 s |
-| jitter | 3 | 202 s |
-| drawn cells' own benches (comp, ramp, ota_ac) | 9 | 43 s |
+| osc (corners, codes 0 and 63, 30 spread samples) | 39 | 9368 s |
+| drift (two transients a run) | 12 | 6467 s |
+| step | 3 | 2725 s |
+| trim | 8 | 2700 s |
+| wake | 3 | 2696 s |
+| bias_start (corners and 30 samples) | 33 | 1352 s |
+| pd | 1 | 562 s |
+| jitter | 3 | 392 s |
+| osc of the main job (`make osc`, tt, code 32) | 1 | 144 s |
+| drawn cells' own benches (comp, ramp, ota_ac) | 9 | 175 s |
 | ota_ac in the macro's configuration | 3 | 1 s |
-| all | | 11106 s |
+| all | | 26585 s |
 
 ## Layout of the repository
 

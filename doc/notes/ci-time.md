@@ -213,3 +213,9 @@ Not tried:
 - A trim search that starts from each corner's last best code. The codes move with every change of the core, and the measured ratio already brings each search to two or three runs.
 - A cheaper drift reference, with a coarser step or tolerance than its condition. The drift figure relies on both transients making the same numerical error.
 - The spread and bias_start samples, the largest items left, keep their benches as they are. bias_start runs 150 us for its trip sweep and collapse test, which no row reads but which its figures print.
+
+### The first clean-clone run with these cuts
+
+The clean-clone `.ci/run` of revision 4990792 passed in 3538 s of wall time and 16743 s of CPU time (279 core-minutes). It shared the 8 cores with the trim search on 20 samples and the osc bench on 30 samples, run as `make trim-samples` and `make spread-samples`, so 9 to 12 ngspice processes ran at once for most of it. That run does not measure the cuts on an unshared machine.
+
+- Plot of `make osc`. The osc deck wrote its waveform through `linearize`, which padded the vectors with zeros out to osc_stop once the run stopped early on its edges, so the plot showed a stopped clock. The deck now writes the points as simulated. The figures are taken before the waveform is written and did not move (0.9796 MHz and +0.77% at tt, code 32, as in the CI of 4990792).

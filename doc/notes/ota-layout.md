@@ -93,7 +93,7 @@ The same deck with the extracted wiring of the named nets removed is below. The 
 
 The figures in this section are those of the layout before the well follower (next section).
 
-- Frequency. The extracted f is 2.8% low at tt, 2.5% at ss and 3.2% at ff. Most of it is the wiring on the amplifier's inputs, which the schematic lacks: about 6 fF on each pair gate, 5.1 fF on INNI, 1.2 fF on INN and 2.6 fF on INP, and VACT carries INN, INNI and one gate (with that wiring removed from the first sizing's extraction, f at tt, code 32 is 0.97191 MHz). The trim is centred on the macro's configuration, which simulates the amplifier's schematic (below), so once the drawn amplifier is in that configuration every best code moves down by about three.
+- Frequency. The extracted f is 2.8% low at tt, 2.5% at ss and 3.2% at ff. Most of it is the wiring on the amplifier's inputs, which the schematic lacks: about 6 fF on each pair gate, 5.1 fF on INNI, 1.2 fF on INN and 2.6 fF on INP, and VACT carries INN, INNI and one gate (with that wiring removed from the first sizing's extraction, f at tt, code 32 is 0.97191 MHz). The trim was then centred on the amplifier's schematic, so the drawn amplifier moved every best code down by about three, and the string was re-centred on the fully extracted core (note "Trim step and centre").
 - Lock. See the section above and the next one.
 - Current. The extracted current is 0.28 uA above the schematic's at tt, code 32, 0.21 uA at ss and 0.38 uA at ff (0.32, 0.23 and 0.44 uA with the wiring of the phase lines alone, at the schematic's frequency). The phase lines still carry 23 to 36 fF each. The 0.2 uA that was aimed at needs about 100 fF of switched charge, which means phase trunks much shorter than the 55 to 85 um that now run from the logic rows at the top to the fold and cascode rows.
 
