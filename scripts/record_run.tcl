@@ -42,6 +42,19 @@ proc simulate {config bench corner args} {
 
 proc figure {text name} { return [::odeum::figures::read_figure $text $name] }
 
+# A bench on COUNT fixed-seed samples at one corner, into build/runs/NAME; returns the
+# samples' logs in order. Command benches leave command.log, decks run.log.
+proc sample_logs {name bench corner count log args} {
+  global config
+  set out [file join build runs $name]
+  sim "$bench on $count samples at $corner" $config $bench --corner $corner --samples $count -j 3 {*}$args --out $out
+  set logs [lsort -dictionary [glob -nocomplain [file join $out spec $bench ${corner}*_sample_* $log]]]
+  if {[llength $logs] != $count} { error "expected $count sample logs, found [llength $logs]" }
+  return $logs
+}
+
+proc sample_name {log} { return [lindex [split [file tail [file dirname $log]] _] end] }
+
 # The drawn cells that a configuration simulates extracted, as "the ramp and comparator cells"
 proc extracted_views {config} {
   set names {}
@@ -191,39 +204,31 @@ switch -- $run {
   }
   wake_samples {
     # The wake bench on the 30 fixed-seed mismatch samples at tt
-    set out [file join build runs wake_samples]
-    sim "wake on 30 samples" $config wake --corner tt --samples 30 -j 3 --out $out
     set lines [list "| Sample | ready_us | ferr_pct |" "|---|---|---|"]
     set worst_ready 0.0
     set worst_error 0.0
-    set logs [lsort -dictionary [glob -nocomplain [file join $out spec wake tt_sample_* run.log]]]
-    if {[llength $logs] != 30} { error "expected 30 sample logs, found [llength $logs]" }
-    foreach log $logs {
+    foreach log [sample_logs wake_samples wake tt 30 run.log] {
       set text [read_text $log]
       set ready [figure $text ready_us]
       set error [figure $text ferr_pct]
       set worst_ready [expr {max($worst_ready, $ready)}]
       set worst_error [expr {max($worst_error, abs($error))}]
-      lappend lines "| [lindex [split [file tail [file dirname $log]] _] end] | [format %.2f $ready] | [format %+.3f $error] |"
+      lappend lines "| [sample_name $log] | [format %.2f $ready] | [format %+.3f $error] |"
     }
     record $run tt [concat [list "Latest ready_us [format %.2f $worst_ready] us (limit 25 us), largest ferr_pct [format %.3f $worst_error]% (limit 1%)." ""] $lines]
   }
   spread_samples {
     # The osc bench on the 30 fixed-seed mismatch samples of the spread row, at tt and code 32
-    set out [file join build runs spread_samples]
-    sim "osc on 30 samples" $config osc --corner tt --samples 30 -j 3 --out $out
-    set logs [lsort -dictionary [glob -nocomplain [file join $out spec osc tt_sample_* run.log]]]
-    if {[llength $logs] != 30} { error "expected 30 sample logs, found [llength $logs]" }
     set lines [list "| Sample | freq_mhz | lock_pct | duty_pct | peak_diff_pct |" "|---|---|---|---|---|"]
     set frequencies {}
     set duties {}
-    foreach log $logs {
+    foreach log [sample_logs spread_samples osc tt 30 run.log] {
       set text [read_text $log]
       set frequency [figure $text freq_mhz]
       set duty [figure $text duty_pct]
       lappend frequencies $frequency
       lappend duties $duty
-      lappend lines "| [lindex [split [file tail [file dirname $log]] _] end] | [format %.5f $frequency] | [format %+.3f [figure $text lock_pct]] | [format %.2f $duty] | [format %+.2f [figure $text peak_diff_pct]] |"
+      lappend lines "| [sample_name $log] | [format %.5f $frequency] | [format %+.3f [figure $text lock_pct]] | [format %.2f $duty] | [format %+.2f [figure $text peak_diff_pct]] |"
     }
     set mean [expr {[tcl::mathop::+ {*}$frequencies] / 30.0}]
     set squares 0.0
@@ -235,16 +240,12 @@ switch -- $run {
   comp_samples {
     # The comparator bench on 30 fixed-seed mismatch samples at ss. The bench's bias is a
     # bench source, so the samples carry the comparators' own mismatch, not the bias cell's.
-    set out [file join build runs comp_samples]
-    sim "comp on 30 samples" $config comp --corner ss --samples 30 -j 3 --out $out
-    set logs [lsort -dictionary [glob -nocomplain [file join $out spec comp ss_sample_* run.log]]]
-    if {[llength $logs] != 30} { error "expected 30 sample logs, found [llength $logs]" }
     set lines [list "| Sample | delay_ns |" "|---|---|"]
     set delays {}
-    foreach log $logs {
+    foreach log [sample_logs comp_samples comp ss 30 run.log] {
       set delay [figure [read_text $log] delay_ns]
       lappend delays $delay
-      lappend lines "| [lindex [split [file tail [file dirname $log]] _] end] | [format %.1f $delay] |"
+      lappend lines "| [sample_name $log] | [format %.1f $delay] |"
     }
     set over 0
     foreach delay $delays { incr over [expr {$delay > 100.0}] }
@@ -254,18 +255,14 @@ switch -- $run {
   trim_samples {
     # The trim search on 10 fixed-seed mismatch samples at one corner
     set corner [lindex $argv 1]
-    set out [file join build runs trim_samples_$corner]
-    sim "trim on 10 samples at $corner" $config trim --corner $corner --samples 10 -j 3 --at temp=27 --at vdd=1.8 --out $out
     set lines [list "| Sample | best code | freq_best_mhz | within 0.995 to 1.005 MHz |" "|---|---|---|---|"]
-    set logs [lsort -dictionary [glob -nocomplain [file join $out spec trim ${corner}_*sample_* command.log]]]
-    if {[llength $logs] != 10} { error "expected 10 sample logs, found [llength $logs]" }
     set reached 0
-    foreach log $logs {
+    foreach log [sample_logs trim_samples_$corner trim $corner 10 command.log --at temp=27 --at vdd=1.8] {
       set text [read_text $log]
       set frequency [figure $text freq_best_mhz]
       set inside [expr {$frequency >= 0.995 && $frequency <= 1.005}]
       incr reached $inside
-      lappend lines "| [lindex [split [file tail [file dirname $log]] _] end] | [format %.0f [figure $text best_code]] | [format %.4f $frequency] | [expr {$inside ? "yes" : "no"}] |"
+      lappend lines "| [sample_name $log] | [format %.0f [figure $text best_code]] | [format %.4f $frequency] | [expr {$inside ? "yes" : "no"}] |"
     }
     record trim_samples_$corner "$corner at 27 C and 1.8 V" [concat [list "$reached of 10 samples reach 0.995 to 1.005 MHz." ""] $lines]
   }
