@@ -221,9 +221,8 @@ yet, the finding stands in ``signoff/pending``.
      - The CPU time that .ci/run prints: 137 core-minutes and 1115 s of wall time on 8
        cores for the clean clone of revision 4126aa3, and 188 core-minutes for 969226f. On
        the fully extracted core the transient decks use KLU and stop once their edges are
-       in, and the configurations run side by side; revision 4990792 took 279 core-minutes
-       and 3538 s on a machine shared with 9 to 12 other runs, and bench-by-bench runs
-       estimate about 199 core-minutes unshared, over the budget (``signoff/pending``).
+       in, and the configurations run side by side; revision a9d8219 took 234 core-minutes
+       and 1899 s on an otherwise idle machine, over the budget (``signoff/pending``).
    * - 10
      - VDDA and VDDD are separate pins with no level shifter.
      - minor

@@ -219,3 +219,5 @@ Not tried:
 The clean-clone `.ci/run` of revision 4990792 passed in 3538 s of wall time and 16743 s of CPU time (279 core-minutes). It shared the 8 cores with the trim search on 20 samples and the osc bench on 30 samples, run as `make trim-samples` and `make spread-samples`, so 9 to 12 ngspice processes ran at once for most of it. That run does not measure the cuts on an unshared machine.
 
 - Plot of `make osc`. The osc deck wrote its waveform through `linearize`, which padded the vectors with zeros out to osc_stop once the run stopped early on its edges, so the plot showed a stopped clock. The deck now writes the points as simulated. The figures are taken before the waveform is written and did not move (0.9796 MHz and +0.77% at tt, code 32, as in the CI of 4990792).
+
+The clean-clone `.ci/run` of revision a9d8219, the same netlists and benches with the records and the plot fixed, ran on an otherwise idle machine. It took 1899 s of wall time and 14061 s of CPU time (234 core-minutes), against 30 minutes and 150 core-minutes, and every figure equals that of 4990792. The estimate of 199 core-minutes above was low. The ngspice runs' elapsed analysis time sums to 13907 s (osc 4207 s, drift 2567 s, step 2183 s, wake 1928 s, bias_start 1249 s, trim 1005 s). step and wake, the longest single runs, were still running 26 minutes into the run, so they set its wall time.
