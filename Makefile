@@ -97,19 +97,24 @@ design-review-runs: $(REVIEW_RUNS)
 $(REVIEW_RUNS): setup all
 	tclsh scripts/record_run.tcl $(subst -,_,$@)
 
-# Crossings of the specification's ranges, the wake bench at the ends of the trim range
-# and on mismatch samples, the trim search, the spread row's osc runs and the comparator
-# on mismatch samples. Each writes doc/runs.
+# Crossings of the specification's ranges, the wake bench at the ends of the trim range,
+# at each corner's trimmed code and on mismatch samples, the trim search, the spread
+# row's osc runs and the comparator on mismatch samples. Each writes doc/runs.
 CROSSINGS := ss-cold-low ff-hot-low ss-rc-low ff-rc-high
 WAKE_CODES := tt-code0 tt-code63 ss-code0 ss-code63 ff-code0 ff-code63
+WAKE_TRIMMED := tt ss ff
 
-.PHONY: crossings wake-codes wake-samples trim-samples spread-samples comp-samples
+.PHONY: crossings wake-codes wake-trimmed wake-samples trim-samples spread-samples comp-samples
 crossings: $(CROSSINGS:%=crossing-%)
 wake-codes: $(WAKE_CODES:%=wake-%)
+wake-trimmed: $(WAKE_TRIMMED:%=wake-trimmed-%)
 trim-samples: trim-samples-ss trim-samples-ff
 
 crossing-%: setup all
 	tclsh scripts/record_run.tcl crossing $(subst -,_,$*)
+
+wake-trimmed-%: setup all
+	tclsh scripts/record_run.tcl wake_trimmed $*
 
 wake-%: setup all
 	tclsh scripts/record_run.tcl wake_code $(subst -code, ,$*)

@@ -342,6 +342,12 @@ extracted core unless it says otherwise.
        unit, and the schematic's own ss lock fell from +0.83 to +0.67% at code 32 and from
        +0.95 to +0.76% at code 0 (note "Loop amplifier layout").
      - Rows lock_tt, lock and lock_codes.
+   * - 11
+     - The README's wake rows named no code, run_current no load, and EN low claimed to
+       stop after the current pulse.
+     - minor
+     - Code 32 and the loads are named. Two more whole pulses follow EN's fall.
+     - seq_bench, ``wake-trimmed``, ``wake-en-fall``.
 
 Results of the runs outside CI
 ------------------------------
@@ -359,9 +365,11 @@ extracted and the amplifier's schematic, on the string of 0.89% a code, as noted
 - ``wake-supply-ramp``: with EN tied high through a 50 us ramp of both supplies, READY stays
   low until BIAS_OK and rises on the 13th CLK_RAW edge after it, 7.8 us after the supplies
   pass 1.62 V.
-- ``wake-en-fall``: EN falls a quarter period into a CLK_OUT high phase. The last pulse
-  lasts 50.0% of the period, READY falls 0.1 ns after its falling edge, EN_CORE 0.8 ns after
-  READY, and CLK_OUT stays at 0 V afterwards.
+- ``wake-en-fall`` (fully extracted core, code 32): EN falls a quarter period into a
+  CLK_OUT high phase, and in a second run three quarters of a period into it, in the low
+  phase. In both runs two more whole CLK_OUT pulses start after EN falls, the last lasts
+  50.1% of the period, READY falls 0.1 ns after its falling edge, EN_CORE 0.8 ns after
+  READY (2.29 and 1.78 us after EN), and CLK_OUT stays at 0 V afterwards.
 - ``block-currents`` (fully extracted core): bias 0.81, ramp and string 2.31, loop
   amplifier 1.49, comparators 0.73 and latch 0.21 uA, 5.54 uA for the core. The amplifier
   drew 0.91 uA on its schematic before the well follower and the third tail unit; the rest
@@ -395,6 +403,11 @@ extracted and the amplifier's schematic, on the string of 0.89% a code, as noted
   give f sigma/mean 0.838% (sample standard deviation), a lock figure of -0.26 to +2.58%,
   a CLK_RAW duty of 43.6 to 53.3% and VA and VB peaks up to 24.6% apart. The nominal run
   reads +0.77% and 50.1%.
+- ``wake-trimmed`` (fully extracted core): the trim search at 27 C and 1.8 V, then the wake
+  bench at the code found, at the corner's own supply and temperature. Enable to ready
+  takes 15.46, 17.13 and 14.69 us at tt, ss and ff (codes 30, 3 and 60), the first cycle
+  lies within +0.007%, and the macro draws 5.70 uA at tt with 20 fF on CLK_OUT and 10 fF
+  on READY.
 - ``wake-ss-code63`` (fully extracted core): enable to ready 24.60 us against 25 us, the
   least margin of any wake run. The other wake-codes records are on the amplifier's
   schematic.

@@ -141,18 +141,31 @@ switch -- $run {
       "| highest READY before BIAS_OK | [format %.3f [figure $text ready_max_before]] V |"]
   }
   wake_en_fall {
+    # EN falls a quarter period after a CLK_OUT rising edge (high phase), then three quarters (low phase)
     set wake [simulate $config wake tt]
     set period [expr {1e-6 / [figure $wake f_settled_mhz]}]
-    set t_fall [expr {[figure $wake t_start] + 0.25 * $period}]
-    set text [simulate $config wake_en_fall tt --at t_fall=$t_fall]
-    record $run tt [list \
-      "EN falls a quarter period after a CLK_OUT rising edge, at [format %.3f [expr {$t_fall * 1e6}]] us." \
+    set runs {}
+    foreach {share phase} {0.25 high 0.75 low} {
+      set t_fall [expr {[figure $wake t_start] + $share * $period}]
+      lappend runs $phase [format %.3f [expr {$t_fall * 1e6}]] \
+        [simulate $config wake_en_fall tt -out [file join build runs wake_en_fall_$phase] --at t_fall=$t_fall]
+    }
+    lassign $runs - high_us high - low_us low
+    set lines [list \
+      "EN falls a quarter period after a CLK_OUT rising edge, in the high phase at $high_us us, and in a second run three quarters of a period after it, in the low phase at $low_us us." \
       "" \
-      "| Figure | Value |" "|---|---|" \
-      "| last CLK_OUT pulse, share of the period | [format %.1f [figure $text last_pulse_pct]]% |" \
-      "| READY falls after the last CLK_OUT falling edge | [format %.1f [figure $text ready_fall_after_clk_ns]] ns |" \
-      "| EN_CORE falls after READY | [format %.1f [figure $text core_off_after_ready_ns]] ns |" \
-      "| highest CLK_OUT from 5 ns after READY fell | [format %.3f [figure $text clk_after_off]] V |"]
+      "| Figure | High phase | Low phase |" "|---|---|---|"]
+    foreach {name label format} {
+      pulses_after_en "CLK_OUT pulses that start after EN falls" %.0f
+      core_off_after_en_us "EN_CORE falls after EN, us" %.2f
+      last_pulse_pct "last CLK_OUT pulse, share of the period, %" %.1f
+      ready_fall_after_clk_ns "READY falls after the last CLK_OUT falling edge, ns" %.1f
+      core_off_after_ready_ns "EN_CORE falls after READY, ns" %.1f
+      clk_after_off "highest CLK_OUT from 5 ns after READY fell, V" %.3f
+    } {
+      lappend lines "| $label | [format $format [figure $high $name]] | [format $format [figure $low $name]] |"
+    }
+    record $run tt $lines
   }
   block_currents {
     file mkdir build/runs
@@ -193,7 +206,7 @@ switch -- $run {
       "| latch_seq | failures | [format %.0f [figure $latch failures]] | 0 |"]
   }
   wake_code {
-    # The wake bench at code 0 or 63 at one corner
+    # The wake bench at one code at one corner
     lassign [lrange $argv 1 2] corner code
     set text [simulate $config wake $corner -out [file join build runs wake_$corner\_$code] --at code=$code --at t_stop=46u]
     record wake_${corner}_code$code $corner [list \
@@ -201,6 +214,22 @@ switch -- $run {
       "| ready_us | [format %.2f [figure $text ready_us]] us | 25 us |" \
       "| ferr_pct | [format %+.3f [figure $text ferr_pct]]% | +/-1% |" \
       "| f_settled_mhz | [format %.4f [figure $text f_settled_mhz]] MHz | |"]
+  }
+  wake_trimmed {
+    # The trim search at one corner, then the wake bench at the code it finds
+    set corner [lindex $argv 1]
+    set out [file join build runs wake_trimmed_$corner]
+    set trim [simulate $config trim $corner -out $out/trim]
+    set code [figure $trim best_code]
+    set text [simulate $config wake $corner -out $out/wake --at code=$code --at t_stop=46u]
+    record $run\_$corner $corner [list \
+      "The trim search at 27 C and 1.8 V finds code $code ([format %.4f [figure $trim freq_best_mhz]] MHz), and the wake bench runs at that code at the corner's own supply and temperature. CLK_OUT is loaded with 20 fF and READY with 10 fF." \
+      "" \
+      "| Figure | Value | Limit |" "|---|---|---|" \
+      "| ready_us | [format %.2f [figure $text ready_us]] us | 25 us |" \
+      "| ferr_pct | [format %+.3f [figure $text ferr_pct]]% | +/-1% |" \
+      "| f_settled_mhz | [format %.4f [figure $text f_settled_mhz]] MHz | |" \
+      "| idd_ua, macro after ready | [format %.2f [figure $text idd_ua]] uA | 6 uA at tt |"]
   }
   wake_samples {
     # The wake bench on the 30 fixed-seed mismatch samples at tt

@@ -75,18 +75,36 @@ module seq_tb;
     #1 if (!ready) fail("ready late");
   endtask
 
+  // PULSES AFTER EN FALLS
+  // The synchroniser lets exactly two more whole pulses start, and the core stays
+  // enabled 1.5 to 2.5 periods, wherever EN falls in the cycle.
+  realtime en_fall_time = 0;
+  int      pulses_after_en = 0;
+  always @(posedge clk_out)
+    if (!en && $realtime > en_fall_time) pulses_after_en++;
+
   task automatic drop_at_random_phase();
     int phase_ns;
+    bit was_ready;
+    realtime core_on;
     phase_ns = $urandom(seed) % int'(PERIOD);
     seed = seed + 13;
     #(phase_ns);
+    was_ready = ready;
     en = 1'b0;
+    en_fall_time = $realtime;
+    pulses_after_en = 0;
     fork
       wait (!en_core);
       #(6 * PERIOD);
     join_any
     disable fork;
     if (en_core) fail("en_core still high six periods after en fell");
+    core_on = $realtime - en_fall_time;
+    if (was_ready && pulses_after_en != 2)
+      fail($sformatf("%0d clk_out pulses after en fell, not 2", pulses_after_en));
+    if (was_ready && (core_on <= 1.5 * PERIOD || core_on > 2.5 * PERIOD))
+      fail($sformatf("en_core fell %.0f ns after en, outside 1.5 to 2.5 periods", core_on));
     #(PERIOD / 4) bias_ok = 1'b0;
     clk_en = 1'b0;
     if (ready || clk_out) fail("outputs not cleared after power-down");

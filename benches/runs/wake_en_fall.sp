@@ -1,4 +1,4 @@
-odeum_wake with EN falling in the middle of a CLK_OUT high phase
+odeum_wake with EN falling after ready
 .include spice/odeum_core.spice
 .include spice/odeum_wake.spice
 .include build/odeum_seq.spice
@@ -10,7 +10,7 @@ vsupply_d supply_d 0 {vdd}
 rsupply_d supply_d vddd 2
 
 * CONTROLS
-* t_fall is set by the run script to the middle of a high phase after ready
+* t_fall is set by the run script to a high or a low phase after ready
 .param t_fall=30u
 ven en_src 0 pwl(0 0 1u 0 1.01u {vdd} {t_fall} {vdd} {t_fall + 10n} 0)
 ren en_src en 10k
@@ -39,11 +39,18 @@ meas tran t_raw_next when v(xmacro.clk_raw)=0.9 rise=2 td=25u
 let last_pulse_pct = 100 * (t_last_fall - t_last_rise) / (t_raw_next - t_raw_rise)
 meas tran t_ready_fall when v(ready)=0.9 fall=1
 meas tran t_core_off when v(xmacro.en_core)=0.9 fall=1
+
+* CLK_OUT pulses that start after EN falls, and the time until the core powers down
+meas tran t_en_fall when v(en)=0.9 fall=1
+let last = length(time) - 1
+let rising = (v(clk_out)[1,last] gt 0.9) * (v(clk_out)[0,last-1] le 0.9) * (time[1,last] gt t_en_fall)
+let pulses_after_en = mean(rising) * length(rising)
+let core_off_after_en_us = (t_core_off - t_en_fall) * 1e6
 let ready_fall_after_clk_ns = (t_ready_fall - t_last_fall) * 1e9
 let core_off_after_ready_ns = (t_core_off - t_ready_fall) * 1e9
 * The last falling edge is still settling when READY falls, so look from 5 ns later
 let t_after = t_ready_fall + 5e-9
 meas tran clk_after_off max v(clk_out) from=t_after to=42u
-print last_pulse_pct ready_fall_after_clk_ns core_off_after_ready_ns clk_after_off
+print last_pulse_pct ready_fall_after_clk_ns core_off_after_ready_ns clk_after_off pulses_after_en core_off_after_en_us
 .endc
 .end

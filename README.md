@@ -19,7 +19,7 @@ The loop amplifier works large-signal on the sawtooth, so its offset and the imb
 
 ## Results
 
-The loop amplifier, the comparator and the ramp cell are drawn in Magic and signed off on their own extracted netlists. The macro's configuration, `signoff/odeum_wake.toml`, simulates all three extracted (the fully extracted core) and the schematics of the other cells (xschem leaf cells with junction areas, the hand-written core with wire-load estimates between cells, and the synthesised sequencer on sky130_fd_sc_hd transistors). The amplifier's tail charge, which moved the lock past its rows once the amplifier was drawn, is taken off by a replica-driven well under the pair and a third tail unit (note "Loop amplifier layout"). The lock still reads +1.106% at ss, code 0, against 1% (listed in `signoff/pending`). Corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and cap high), ff (1.98 V, 85 C, res and cap low).
+The loop amplifier, the comparator and the ramp cell are drawn in Magic and signed off on their own extracted netlists. The macro's configuration, `signoff/odeum_wake.toml`, simulates all three extracted (the fully extracted core) and the schematics of the other cells (xschem leaf cells with junction areas, the hand-written core with wire-load estimates between cells, and the synthesised sequencer on sky130_fd_sc_hd transistors). The amplifier's tail charge, which moved the lock past its rows once the amplifier was drawn, is taken off by a replica-driven well under the pair and a third tail unit (note "Loop amplifier layout"). The lock still misses its row at ss, code 0 (listed in `signoff/pending`). Corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and cap high), ff (1.98 V, 85 C, res and cap low).
 
 Every figure below comes from the `signoff run` of the clean-clone `.ci/run` of revision 4990792, on the fully extracted core (amplifier, comparators and ramp cell extracted, the other cells on their schematics). The drawn cells' own rows judge their extracted netlists in their own configurations.
 
@@ -31,12 +31,12 @@ Every figure below comes from the `signoff run` of the clean-clone `.ci/run` of 
 | Frequency at the best trim code, 27 C, 1.8 V (freq_trimmed) | 0.995 to 1.005 MHz | 0.9973 MHz (code 30) | 1.0006 MHz (code 3) | 1.0018 MHz (code 60) |
 | Untrimmed spread, sigma/mean of 30 samples at tt (spread) | 1% | 0.84% | | |
 | Drift against 27 C and 1.8 V at code 32, -40 to 85 C, 1.62 to 1.98 V (drift) | +/-4% | -3.03 to +2.63% | -3.00 to +2.57% | -3.08 to +2.69% |
-| Running current, macro after ready (run_current) | 6 uA | 5.67 uA | | |
+| Running current after ready at code 32, 20 fF on CLK_OUT and 10 fF on READY (run_current) | 6 uA | 5.67 uA | | |
 | Core current at code 32 (osc) | | 5.54 uA | 3.92 uA | 7.94 uA |
 | CLK_RAW duty at code 32 (osc) | | 50.1% | 50.2% | 50.1% |
 | Power-down current (pd_current) | 50 nA | | | 6.7 nA |
-| Enable to ready (wake_time) | 25 us | 15.66 us | 20.17 us | 12.18 us |
-| First cycle after ready against settled (wake_freq) | +/-1% | +0.001% | +0.007% | +0.007% |
+| Enable to ready at code 32 (wake_time) | 25 us | 15.66 us | 20.17 us | 12.18 us |
+| First cycle after ready against settled at code 32 (wake_freq) | +/-1% | +0.001% | +0.007% | +0.007% |
 | Overshoot after a four-code step (step_overshoot) | 10% | 0.043% | 0.104% | 0.059% |
 | Ringing, cycles 30 to 40 after the step (step_ringing) | 2% | 0.072% | 0.12% | 0.066% |
 | Amplifier phase margin (ota_stability, odeum_ota extracted) | 60 deg | 76.2 deg | 74.4 deg | 75.8 deg |
@@ -51,6 +51,8 @@ In that run `signoff run` ends SIGNOFF PASS on odeum_comp, odeum_ramp and odeum_
 
 The untrimmed spread reads 0.84% against 1% (0.65% while the comparators and the amplifier were simulated on their schematics). Over the same 30 samples the lock figure spreads from -0.26 to +2.58% the CLK_RAW duty from 43.6 to 53.3% and the VA and VB peaks differ by up to 24.6% (`make spread-samples`), so the amplifier's balance under mismatch and the comparators' offsets are the next terms to budget. The core draws 7.9 uA at ff; the current row holds at typical only.
 
+The wake rows come from the wake bench at code 32, where ss runs at 0.79 MHz and ff at 1.25 MHz, so its 13 counted cycles take longer at ss and less time at ff than on a trimmed part. At each corner's trimmed code (`make wake-trimmed`, fully extracted core) enable to ready takes 15.46 us at tt (code 30), 17.13 us at ss (code 3) and 14.69 us at ff (code 60), with the first cycle within +0.007% of the settled frequency, and the macro draws 5.70 uA at tt.
+
 lock_pct is the mean of VACT against the mean of V_R, the amplifier's balance at its own pins. It follows f from code to code within 0.15% of f, but f sits 1.1 to 1.5% further below k / (4 R_T C) than it says, mostly because STEER dumps the old peak onto each new ramp (note "What the lock figure measures").
 
 Runs outside CI are recorded in `doc/runs` by their make targets. The header of each record names the cells it simulated extracted. The crossings and wake records below date from before the amplifier's layout key entered the macro's configuration, and ran with the ramp cell and comparators extracted and the string of 0.89% a code.
@@ -58,6 +60,7 @@ Runs outside CI are recorded in `doc/runs` by their make targets. The header of 
 - `make trim-samples`: every one of 10 mismatch samples reaches 0.995 to 1.005 MHz at ss (codes 2 to 5) and at ff (codes 59 to 61), fully extracted core.
 - `make spread-samples`: f, the lock figure, the CLK_RAW duty and the difference of the VA and VB peaks of each of the spread row's 30 samples at tt, fully extracted core. The 30 samples give f sigma/mean 0.838% (sample standard deviation), a lock figure of -0.26 to +2.58% and a CLK_RAW duty of 43.6 to 53.3%, where the nominal run reads +0.77% and 50.1%.
 - `make comp-samples`: the comparator bench on 30 samples at ss reads 35.9 to 245.2 ns. Its bias is a bench source and its delay runs from the nominal crossing, so each sample's input offset over the ramp's slope enters the figure; the delay row's margin under mismatch is not shown by it.
+- `make wake-trimmed` (fully extracted core): the trim search at 27 C and 1.8 V, then the wake bench at the code it finds, at the corner's own supply and temperature. Its figures are given above with the wake rows.
 - `make wake-ss-code63` (fully extracted core): enable to ready takes 24.60 us against 25 us, the least margin of any wake run.
 - `make crossings`: at the four crossings of the specification's ranges the trim search at 27 C and 1.8 V finds codes 2, 61, 62 and 1, each within 0.995 to 1.005 MHz, and the lock at the trimmed code lies within +0.37 to +0.90%. Every block bench meets its row.
 - `make wake-codes`: at codes 0 and 63 at every corner, enable to ready takes 9.8 to 23.8 us and the first cycle after ready lies within +0.14%.
@@ -73,10 +76,14 @@ Stretch rows, drift and jitter, stand as unmet in `signoff/pending`. The first c
 |---|---|---|
 | VDDA, VDDD | supply | 1.62 to 1.98 V, analog core and sequencer |
 | VSS | ground | common |
-| EN | input | high runs the oscillator, low powers the core down after the current clock pulse |
+| EN | input | high runs the oscillator, low powers the core down two CLK_OUT pulses later |
 | T0..T5 | input | static trim code, T5 the most significant bit, a higher code gives a lower f |
-| CLK_OUT | output | 1 MHz clock, low while READY is low, whole pulses only |
-| READY | output | high on the 13th CLK_RAW rising edge after BIAS_OK, low again with the gate |
+| CLK_OUT | output | 1 MHz clock, low while READY is low, whole pulses only, 20 fF load in run_current |
+| READY | output | high on the 13th CLK_RAW rising edge after BIAS_OK, low again with the gate, 10 fF load in run_current |
+
+EN is synchronised by two flip-flops on CLK_RAW's rising edge, and the gate closes on the falling edge after the second. After EN falls, two more whole CLK_OUT pulses therefore start, wherever EN falls in the cycle, and then READY falls and the core powers down, 1.5 to 2.5 periods after EN. The sequencer bench (seq_bench) checks both on the RTL for 21 falls of EN at random phases. On the macro at tt and code 32 (`make wake-en-fall`, fully extracted core) two pulses follow EN falling in a high and in a low phase of CLK_OUT, and EN_CORE falls 2.29 and 1.78 us after EN.
+
+CLK_OUT and READY charge their loads from VDDD, so the loads count in the running current. run_current is met with 20 fF on CLK_OUT and 10 fF on READY. Each further 100 fF on CLK_OUT draws C V f, about 0.18 uA at 1.8 V and 1 MHz, and 0.30 uA is left under 6 uA at tt and code 30, so more than about 180 fF in all on CLK_OUT takes the macro past the row.
 
 ## Cells
 
