@@ -222,7 +222,8 @@ yet, the finding stands in ``signoff/pending``.
        cores for the clean clone of revision 4126aa3, and 188 core-minutes for 969226f. On
        the fully extracted core the transient decks use KLU and stop once their edges are
        in, and the configurations run side by side; revision a9d8219 took 234 core-minutes
-       and 1899 s on an otherwise idle machine, over the budget (``signoff/pending``).
+       and 1899 s on an otherwise idle machine, and 90f5826 took 314.5 core-minutes and
+       2456 s, over the budget (``signoff/pending``).
    * - 10
      - VDDA and VDDD are separate pins with no level shifter.
      - minor

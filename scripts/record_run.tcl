@@ -66,6 +66,15 @@ proc extracted_views {config} {
   return "with the [join [lrange $names 0 end-1] {, }] and [lindex $names end] cells extracted and the other cells on their schematics"
 }
 
+# The wake bench's figures as rows of a record table
+proc wake_rows {text} {
+  return [list \
+    "| Figure | Value | Limit |" "|---|---|---|" \
+    "| ready_us | [format %.2f [figure $text ready_us]] us | 25 us |" \
+    "| ferr_pct | [format %+.3f [figure $text ferr_pct]]% | +/-1% |" \
+    "| f_settled_mhz | [format %.4f [figure $text f_settled_mhz]] MHz | |"]
+}
+
 proc record {run corner lines {views ""}} {
   global config
   if {$views eq ""} { set views [extracted_views $config] }
@@ -144,15 +153,13 @@ switch -- $run {
     # EN falls a quarter period after a CLK_OUT rising edge (high phase), then three quarters (low phase)
     set wake [simulate $config wake tt]
     set period [expr {1e-6 / [figure $wake f_settled_mhz]}]
-    set runs {}
     foreach {share phase} {0.25 high 0.75 low} {
       set t_fall [expr {[figure $wake t_start] + $share * $period}]
-      lappend runs $phase [format %.3f [expr {$t_fall * 1e6}]] \
-        [simulate $config wake_en_fall tt -out [file join build runs wake_en_fall_$phase] --at t_fall=$t_fall]
+      set fall_us($phase) [format %.3f [expr {$t_fall * 1e6}]]
+      set text($phase) [simulate $config wake_en_fall tt -out [file join build runs wake_en_fall_$phase] --at t_fall=$t_fall]
     }
-    lassign $runs - high_us high - low_us low
     set lines [list \
-      "EN falls a quarter period after a CLK_OUT rising edge, in the high phase at $high_us us, and in a second run three quarters of a period after it, in the low phase at $low_us us." \
+      "EN falls a quarter period after a CLK_OUT rising edge, in the high phase at $fall_us(high) us, and in a second run three quarters of a period after it, in the low phase at $fall_us(low) us." \
       "" \
       "| Figure | High phase | Low phase |" "|---|---|---|"]
     foreach {name label format} {
@@ -163,7 +170,7 @@ switch -- $run {
       core_off_after_ready_ns "EN_CORE falls after READY, ns" %.1f
       clk_after_off "highest CLK_OUT from 5 ns after READY fell, V" %.3f
     } {
-      lappend lines "| $label | [format $format [figure $high $name]] | [format $format [figure $low $name]] |"
+      lappend lines "| $label | [format $format [figure $text(high) $name]] | [format $format [figure $text(low) $name]] |"
     }
     record $run tt $lines
   }
@@ -209,11 +216,7 @@ switch -- $run {
     # The wake bench at one code at one corner
     lassign [lrange $argv 1 2] corner code
     set text [simulate $config wake $corner -out [file join build runs wake_$corner\_$code] --at code=$code --at t_stop=46u]
-    record wake_${corner}_code$code $corner [list \
-      "| Figure | Value | Limit |" "|---|---|---|" \
-      "| ready_us | [format %.2f [figure $text ready_us]] us | 25 us |" \
-      "| ferr_pct | [format %+.3f [figure $text ferr_pct]]% | +/-1% |" \
-      "| f_settled_mhz | [format %.4f [figure $text f_settled_mhz]] MHz | |"]
+    record wake_${corner}_code$code $corner [wake_rows $text]
   }
   wake_trimmed {
     # The trim search at one corner, then the wake bench at the code it finds
@@ -222,14 +225,10 @@ switch -- $run {
     set trim [simulate $config trim $corner -out $out/trim]
     set code [figure $trim best_code]
     set text [simulate $config wake $corner -out $out/wake --at code=$code --at t_stop=46u]
-    record $run\_$corner $corner [list \
+    record $run\_$corner $corner [concat [list \
       "The trim search at 27 C and 1.8 V finds code $code ([format %.4f [figure $trim freq_best_mhz]] MHz), and the wake bench runs at that code at the corner's own supply and temperature. CLK_OUT is loaded with 20 fF and READY with 10 fF." \
-      "" \
-      "| Figure | Value | Limit |" "|---|---|---|" \
-      "| ready_us | [format %.2f [figure $text ready_us]] us | 25 us |" \
-      "| ferr_pct | [format %+.3f [figure $text ferr_pct]]% | +/-1% |" \
-      "| f_settled_mhz | [format %.4f [figure $text f_settled_mhz]] MHz | |" \
-      "| idd_ua, macro after ready | [format %.2f [figure $text idd_ua]] uA | 6 uA at tt |"]
+      ""] [wake_rows $text] [list \
+      "| idd_ua, macro after ready | [format %.2f [figure $text idd_ua]] uA | 6 uA at tt |"]]
   }
   wake_samples {
     # The wake bench on the 30 fixed-seed mismatch samples at tt

@@ -83,7 +83,7 @@ Stretch rows, drift and jitter, stand as unmet in `signoff/pending`. The first c
 
 EN is synchronised by two flip-flops on CLK_RAW's rising edge, and the gate closes on the falling edge after the second. After EN falls, two more whole CLK_OUT pulses therefore start, wherever EN falls in the cycle, and then READY falls and the core powers down, 1.5 to 2.5 periods after EN. The sequencer bench (seq_bench) checks both on the RTL for 21 falls of EN at random phases. On the macro at tt and code 32 (`make wake-en-fall`, fully extracted core) two pulses follow EN falling in a high and in a low phase of CLK_OUT, and EN_CORE falls 2.29 and 1.78 us after EN.
 
-CLK_OUT and READY charge their loads from VDDD, so the loads count in the running current. run_current is met with 20 fF on CLK_OUT and 10 fF on READY. Each further 100 fF on CLK_OUT draws C V f, about 0.18 uA at 1.8 V and 1 MHz, and 0.30 uA is left under 6 uA at tt and code 30, so more than about 180 fF in all on CLK_OUT takes the macro past the row.
+CLK_OUT and READY charge their loads from VDDD, so the loads count in the running current. run_current is met with 20 fF on CLK_OUT and 10 fF on READY. Each further 100 fF on CLK_OUT draws C V f, about 0.18 uA at 1.8 V and 1 MHz, and 0.30 uA is left under 6 uA at tt and code 30 (`make wake-trimmed`, fully extracted core), so more than about 180 fF in all on CLK_OUT takes the macro past the row.
 
 ## Cells
 
@@ -114,7 +114,7 @@ Two commands do all the set-up on a fresh machine of this kind (they install the
 
 The osc, drift, trim and step benches start near lock: a bench switch holds V_TH at 1.82 V_R for the first 2 us. osc, drift and trim take their figures from 11 us, and the step bench steps the code at 14 and 69 us. The transient decks use KLU in place of ngspice's default Sparse 1.3 (the jitter deck excepted, since KLU breaks .noise), osc, drift, step and wake stop once the clock edges that their figures need are in, the step bench takes a 5 ns step limit, and the four configurations run side by side (note "CI time", with the comparisons: no figure moved by a tenth of its margin, except the lock at ff, code 63 of the amplifier before its well follower, which lay 0.0013% outside its limit and moved by 0.0004%).
 
-The clean-clone `.ci/run` of revision a9d8219, on an otherwise idle machine, took 1899 s of wall time on 8 cores and 14061 s of CPU time (234 core-minutes), against 30 minutes and 150 core-minutes, so a 2-core machine would need about two hours. The run of f6749b6, with the same figures, took 1519 s and 11149 s of CPU time (186 core-minutes). The budget is not met and is listed in `signoff/pending`. Its figures equal those of the run of 4990792 above, which took 3538 s and 279 core-minutes while 9 to 12 other ngspice runs shared the cores. The earlier clean-clone runs took 1608 s and 188 core-minutes (969226f, amplifier schematic) and 1115 s and 137 core-minutes (4126aa3, comparators and amplifier schematic). ngspice's own analysis time is elapsed time, not CPU time, so it sums to more than the CPU time when runs share the machine. Bench by bench, for the run of a9d8219:
+The clean-clone `.ci/run` of revision a9d8219, on an otherwise idle machine, took 1899 s of wall time on 8 cores and 14061 s of CPU time (234 core-minutes), against 30 minutes and 150 core-minutes, so a 2-core machine would need about two hours. The runs of f6749b6, 84009cf and 90f5826, with the same figures, took 1519 s and 186 core-minutes, 1454 s and 181.5 core-minutes, and 2456 s and 314.5 core-minutes (18872 s of CPU time). Nothing else ran during the last, and each bench's elapsed analysis time was 11 to 89% longer than in the run of a9d8219, so the machine's own speed moves the figure by up to 1.7 times. The budget is not met and is listed in `signoff/pending`. Its figures equal those of the run of 4990792 above, which took 3538 s and 279 core-minutes while 9 to 12 other ngspice runs shared the cores. The earlier clean-clone runs took 1608 s and 188 core-minutes (969226f, amplifier schematic) and 1115 s and 137 core-minutes (4126aa3, comparators and amplifier schematic). ngspice's own analysis time is elapsed time, not CPU time, so it sums to more than the CPU time when runs share the machine. Bench by bench, for the run of a9d8219:
 
 | Bench | Runs | Elapsed analysis time |
 |---|---|---|

@@ -221,3 +221,5 @@ The clean-clone `.ci/run` of revision 4990792 passed in 3538 s of wall time and 
 - Plot of `make osc`. The osc deck wrote its waveform through `linearize`, which padded the vectors with zeros out to osc_stop once the run stopped early on its edges, so the plot showed a stopped clock. The deck now writes the points as simulated. The figures are taken before the waveform is written and did not move (0.9796 MHz and +0.77% at tt, code 32, as in the CI of 4990792).
 
 The clean-clone `.ci/run` of revision a9d8219, the same netlists and benches with the records and the plot fixed, ran on an otherwise idle machine. It took 1899 s of wall time and 14061 s of CPU time (234 core-minutes), against 30 minutes and 150 core-minutes, and every figure equals that of 4990792. The estimate of 199 core-minutes above was low. The ngspice runs' elapsed analysis time sums to 13907 s (osc 4207 s, drift 2567 s, step 2183 s, wake 1928 s, bias_start 1249 s, trim 1005 s). step and wake, the longest single runs, were still running 26 minutes into the run, so they set its wall time.
+
+Later clean-clone runs with the same netlists and benches, and the same figures, took 1519 s and 186 core-minutes (f6749b6), 1454 s and 181.5 core-minutes (84009cf), and 2456 s and 314.5 core-minutes (90f5826). Nothing else ran on the machine during the last run, yet each bench's elapsed analysis time was 11 to 89% longer than in the run of a9d8219 (osc 5938 s against 4207 s, drift 3259 against 2567 s, step 3142 against 2183 s, wake 2151 against 1928 s, bias_start 2047 against 1249 s, jitter 424 against 224 s), so the virtual machine's own speed moves the CPU time by up to 1.7 times. The budget is missed in all of them.
